@@ -1,0 +1,151 @@
+Power switch cells
+==================
+
+1 Cells
+-------
+
+switch_n and switch_p are the low-side and high-side switches of one bridge
+leg. Each is a single array of wide gate fingers of the kit's thick-oxide
+devices with shared source and drain stripes, drawn by ``gainbridge.layout``
+from cells/switches/params.toml. The same file feeds the SPICE schematic
+writer, so one edit of the finger width or count moves the layout and the
+schematic together.
+
+switch_n sits in a closed p+ ring tied to VSS, with an n-well collector ring
+tied to VDD outside it. The collector takes the electrons injected when the
+drain swings below VSS before the switch turns on. switch_p sits in one n-well
+with a closed n+ ring tied to VDD.
+
+The ports of the two cells are given below. Every port is labelled on metal in
+the cell's top level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - switch_n
+     - switch_p
+   * - D
+     - met4, upper half
+     - drain (OUTA or OUTB)
+     - drain (OUTA or OUTB)
+   * - G
+     - met2
+     - gate
+     - gate
+   * - S
+     - met4, lower half
+     - source (VSS in the bridge)
+     - source (VDD in the bridge)
+   * - VSS
+     - met1
+     - p+ ring, the body
+     - not present
+   * - VDD
+     - met1
+     - n-well collector ring
+     - n+ ring, the body and the n-well
+
+The sizes are those of the architecture's probe size, and the areas are the
+figures switch_n.area_um2 and switch_p.area_um2 printed by
+``signoff run signoff/bridge.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - switch_n
+     - switch_p
+   * - Device
+     - nfet_g5v0d10v5
+     - pfet_g5v0d10v5
+   * - Finger width W_f, length L
+     - 40 um, 0.5 um
+     - 40 um, 0.5 um
+   * - Fingers, total width
+     - 125, 5000 um
+     - 225, 9000 um
+   * - Blocks between tap columns
+     - 6 (21 or 20 fingers)
+     - 10 (23 or 22 fingers)
+   * - Cell size
+     - 120.84 um x 47.80 um
+     - 208.80 um x 44.80 um
+   * - Area
+     - 5776.2 um²
+     - 9354.2 um²
+
+2 Layout
+--------
+
+Fingers run vertically at a pitch of 0.84 um, with 0.34 um source and drain
+stripes. A 40 um finger is longer than the 15 um that the kit's latch-up rules
+(LU.2, LU.3) allow between a diffusion and a contacted tap, so the fingers are
+grouped in blocks of at most 24, each between two contacted tap columns that
+join the ring at both ends. The gate is a poly bar across both finger ends,
+contacted at every finger and strapped in li and met1.
+
+The interconnect stack is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Use
+   * - li, met1
+     - along every source and drain stripe, contacted along its length
+   * - met2
+     - 8 straps across the fingers, alternating source and drain; gate bus
+       above and below the array, joined by spines over the ring's sides
+   * - met3
+     - columns 1.5 um wide over the array, alternating source and drain
+   * - met4
+     - source bus over the lower half, drain bus over the upper half
+
+The straps are not yet sized from the drive currents, and the primitive has no
+test cell of its own. Both gaps are listed in signoff/pending.
+
+3 Sign-off
+----------
+
+The results below are from ``signoff run signoff/bridge.toml`` on a machine
+with 8 cores. The run ended SIGNOFF OPEN, because the specification rows of the
+stage (bridge:spec:*) have no stage or benches yet and are pending. DRC (the
+kit's KLayout deck and Magic's full rules), LVS and rc extraction passed for
+both cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - switch_n
+     - switch_p
+   * - Devices in the extracted netlist
+     - 125
+     - 225
+   * - Resistors in the extracted netlist
+     - 9381
+     - 17116
+   * - Wiring capacitance (CELL.wiring_fF)
+     - 2276 fF
+     - 4999 fF
+
+The extracted netlists are build/signoff/bridge/netlists/switch_n.spice and
+switch_p.spice. The device counts were taken by counting their device lines.
+
+The wall time of the whole run is given below for the machine's 8 cores and
+for 2 cores (the same command under ``taskset -c 0,1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cores
+     - Wall time
+     - CPU time
+   * - 8
+     - 1 min 27 s
+     - 4 min 06 s
+   * - 2
+     - 2 min 21 s
+     - 3 min 54 s

@@ -1,0 +1,11 @@
+#!/usr/bin/env python3
+# ============================================================================
+# switch_p.py     high-side power switch layout and schematic
+# ============================================================================
+
+import sys
+
+from gainbridge.layout.switch import main
+
+if __name__ == "__main__":
+    sys.exit(main(["switch_p", *sys.argv[1:]]))

@@ -1,0 +1,70 @@
+# ============================================================================
+# test_switch.py     switch cells from the parameter file
+# ============================================================================
+
+import re
+
+import pytest
+
+from gainbridge.layout.switch import main, read_params, schematic
+
+GOOD = ('[switch_n]\ndevice = "nfet_g5v0d10v5"\nfinger_width = 5.0\nfingers = 6\nlength = 0.5\n'
+        '[switch_p]\ndevice = "pfet_g5v0d10v5"\nfinger_width = 5.0\nfingers = 4\nlength = 0.5\n')
+
+
+def run(tmp_path, text, cell="switch_n"):
+    params = tmp_path / "params.toml"
+    if text is not None:
+        params.write_text(text)
+    gds, spice = tmp_path / f"{cell}.gds", tmp_path / f"{cell}.spice"
+    code = main([cell, "--params", str(params), "--gds", str(gds), "--spice", str(spice)])
+    return code, gds, spice
+
+
+def test_good_file_writes_both_views(tmp_path):
+    code, gds, spice = run(tmp_path, GOOD)
+    assert code == 0 and gds.exists()
+    lines = spice.read_text().splitlines()
+    assert lines[1] == ".subckt switch_n D G S VSS VDD"
+    devices = [line for line in lines if line.startswith("XM")]
+    assert len(devices) == 6
+    assert devices[0] == "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5"
+
+
+def test_pfet_body_is_vdd(tmp_path):
+    arrays = read_params_text(tmp_path, GOOD)
+    text = schematic("switch_p", arrays["switch_p"], "params.toml")
+    assert ".subckt switch_p D G S VDD" in text
+    assert "XM3 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5" in text
+
+
+def test_one_edit_moves_both_views(tmp_path):
+    code, _, spice = run(tmp_path, GOOD.replace("fingers = 6", "fingers = 3"))
+    assert code == 0
+    assert sum(line.startswith("XM") for line in spice.read_text().splitlines()) == 3
+
+
+def read_params_text(tmp_path, text):
+    path = tmp_path / "params.toml"
+    path.write_text(text)
+    return read_params(path)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "is missing"),
+    ("[switch_n\nfingers = 3\n", "cannot be read"),
+    ("\x00\xff\xfe", "cannot be read"),
+    (GOOD.replace("finger_width = 5.0\nfingers = 6", "finger_width = 0.4\nfingers = 6"), "below the kit's minimum"),
+    (GOOD.replace("fingers = 6", "fingers = 0"), "at least 1"),
+    (GOOD.replace('"nfet_g5v0d10v5"', '"nokit__nfet_g5v0d10v5"'), "unknown device"),
+    (GOOD.replace('"nfet_g5v0d10v5"', '"pfet_g5v0d10v5"'), "not an nfet"),
+    (GOOD.replace("fingers = 6", "fingers = \"six\""), "must be int"),
+    (GOOD.replace("length = 0.5\n[switch_p]", "[switch_p]"), "missing keys length"),
+    (GOOD.replace("fingers = 6", "fingers = 6\nfinger = 6"), "unknown keys finger"),
+    (GOOD.split("[switch_p]")[0], r"no \[switch_p\] table"),
+])
+def test_bad_input_fails_and_writes_nothing(tmp_path, capsys, text, words):
+    code, gds, spice = run(tmp_path, text)
+    assert code == 1
+    assert not gds.exists() and not spice.exists()
+    assert re.search(words, capsys.readouterr().err)

@@ -1,0 +1,42 @@
+# gainbridge
+
+gainbridge is a full-bridge class-DE output stage for one element of an
+MRI-compatible phased-array ultrasound driver, built on SKY130 (sky130A) from
+the kit's 5 V devices and driving the transducer with no inductor. The
+repository holds the stage, the Python layout library it is drawn with
+(`gainbridge.layout`), and the tools behind it.
+
+## 1 Use
+
+Two commands are used on a fresh machine, from the repository's root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout, netlist and view from source and signs them off with `signoff run signoff/bridge.toml` |
+| `make test` | runs the unit tests (pytest) |
+
+Both build a virtual environment in build/venv from pyproject.toml first, so
+they work with an empty HOME. `.ci/run` installs what it uses, runs both, and
+prints the list of open items, signoff/pending.
+
+## 2 Sign-off
+
+Sign-off is the machine's `signoff` command, which is required. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure
+is on signoff/pending, which also lists every part of the plan that is not
+built yet.
+
+## 3 Tools
+
+The following tools must be on PATH.
+
+| Tool | Used for |
+|---|---|
+| signoff | DRC, LVS, extraction and the specification rows |
+| Magic, Netgen, KLayout | run by signoff for DRC, LVS and extraction |
+| ngspice | benches |
+| Python 3.11 (`python3.11`) and GNU make | the package and the flow |
+| rsync | `make lock-refresh` only |
+
+The Python packages (numpy, scipy, matplotlib, pytest, klayout) come from PyPI
+under their own names. The process kit is sky130A under $PDK_ROOT.
