@@ -37,11 +37,11 @@ def read_params(path):
         if not isinstance(entry, dict):
             raise LayoutError(f"parameter file {path} has no [{cell}] table")
         unknown = sorted(set(entry) - set(KEYS))
+        if unknown:
+            raise LayoutError(f"[{cell}] in {path} has unknown keys {', '.join(unknown)}")
         missing = sorted(set(KEYS) - set(entry))
-        if unknown or missing:
-            raise LayoutError(f"[{cell}] in {path}: " + "; ".join(
-                part for part in (unknown and f"unknown keys {', '.join(unknown)}",
-                                  missing and f"missing keys {', '.join(missing)}") if part))
+        if missing:
+            raise LayoutError(f"[{cell}] in {path} has missing keys {', '.join(missing)}")
         for key, kind in KEYS.items():
             value = entry[key]
             fits = isinstance(value, kind) or (kind is float and isinstance(value, int))

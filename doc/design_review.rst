@@ -1,0 +1,296 @@
+.. ============================================================================
+.. design_review.rst     review findings of the full-bridge stage
+.. ============================================================================
+
+=============
+Design review
+=============
+
+1 Review
+========
+
+The first design review covered the architecture of the gainbridge stage
+before any design work began. Three reviewers who had no part in the
+architecture read only the requirements and the architecture document, and
+each looked for one kind of failure across the whole design. One looked at
+ordinary operation, one at limits, errors and mode changes, and one at the
+budgets. Every finding was checked against the sign-off manual,
+the PDK or a short probe before the architecture was changed. Each serious
+finding must be closed by the test or run named for it below.
+
+Little of the stage exists yet. The two power switch cells are drawn by
+gainbridge.layout and are clean in DRC, LVS and extraction with
+parasitics = "rc" under ``signoff run signoff/bridge.toml``. They are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 10 10 10
+
+   * - Cell
+     - Device
+     - Total width
+     - Fingers
+     - Finger width
+   * - switch_n
+     - nfet_g5v0d10v5
+     - 5000 µm
+     - 125
+     - 40 µm
+   * - switch_p
+     - pfet_g5v0d10v5
+     - 9000 µm
+     - 225
+     - 40 µm
+
+switch_n is placed in a closed p+ ring, with an n-well collector ring tied to
+VDD outside it. The stage itself, its benches, the stand-in timing, the
+VLOGIC-absent detector, the interlock and the geometry check are not built
+yet.
+
+2 Findings of the first review
+==============================
+
+The findings of the first review, with their fixes and the runs that cover
+them, are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Under a layout fault, sign-off reaches an inner net only through a
+       label in the top cell. The drive and overlap decks read the four
+       switch gates, so without labels the three layout faults void their
+       runs, and a void run is no catch.
+     - serious
+     - The four switch gates and the level-shifter outputs are labelled on
+       metal in the top cell, named as in the schematic.
+     - ``signoff run --only faults`` must report each layout fault as a
+       failed row on a printed figure.
+     - Not built yet. The top layout, the decks and the faults do not exist.
+   * - R2
+     - A level-shifter pull-down cut from 10 µm to 1.5 µm or 1 µm (ss,
+       125 °C, VDD 4.5 V, VLOGIC 1.62 V) leaves the switch-gate edges at
+       3.6 ns to 6.1 ns, inside the 7.2 ns limit, because the driver taper
+       regenerates them. Only the
+       delay grows (108 ns at 1 µm), and at 0.6 µm the shifter no longer
+       flips.
+     - serious
+     - The gate_edge items cover every level-shifter output as well, because
+       the 2% rule applies there too (Optimum Switch Sizing for Class DE
+       Amplifier, Section 4.4). The fault patch states
+       its cut, which must leave a shifter that still flips. A fault that is
+       not caught stays a listed miss.
+     - The fault run at the three corners before the fault entry goes in,
+       recorded in the fault's report.
+     - Not built yet. The level shifter, the drive deck and the fault do not
+       exist.
+   * - R3
+     - Extraction with "c" leaves out the power-path metal. A layout whose
+       straps add 1 Ω costs 5.4 mW at ss_hot and falls to about 94.5%,
+       below the guaranteed 95%, yet signs off near 96.9%. The corner
+       resistance settings only swap the PDK's resistor models.
+     - serious
+     - Extraction uses parasitics = "rc". A project row holds the added
+       path resistance of the layout to 0.15 Ω. The margin of the efficiency
+       rows covers the roughly 30% rise of metal resistance at 125 °C that
+       extraction does not model.
+     - A DC deck on the extracted netlist against the schematic, and the
+       ss_hot efficiency compared between "c" and "rc".
+     - Not built yet. The "rc" setting is in place for switch_n and
+       switch_p, but the path-resistance row and its DC deck do not exist.
+   * - R4
+     - At 20 µm fingers the four switches hold 1,400 fingers, not 700. A bare
+       1,400-finger bridge runs at 22.6 CPU-s per simulated µs plus 37 s of
+       set-up, so the drive and overlap runs alone need more than
+       70 CPU-minutes.
+     - serious
+     - Fingers of 40 µm to 50 µm (560 to 700 devices), an 8-period drive
+       deck, a 2 µs overlap deck and a simulation allowance of
+       2 × (60 − serial − 10) CPU-minutes. The fallback is an own
+       merged-finger extracted netlist.
+     - The stand-in timing (device count, node count with "rc", extraction
+       time and simulated µs per CPU-s at three corners and a few mismatch
+       samples), then the whole CI time on a clean clone.
+     - Not built yet. The switch cells use 40 µm fingers, but the stand-in
+       timing that must confirm the width has not been run.
+   * - R5
+     - A detector that releases above 1.62 V holds the stage off at ss_hot.
+       A plain 5 V inverter trips at 1.75 V to over 2.0 V and draws 28 µA to
+       85 µA. A ratioed one trips at 0.69 V to 1.04 V but draws 5.7 µA at ff,
+       5.5 V and 27 °C, over the 5 µA standby row.
+     - serious
+     - Release between 1.0 V and 1.4 V at every corner and mismatch sample,
+       with hysteresis. Bias is at most 0.5 µA at ff and 5.5 V and is counted
+       in the standby budget. The level shifters must switch at the release
+       voltage.
+     - The VLOGIC ramp bench at every corner and crossing, and the standby
+       deck at ff at 27 °C and 125 °C.
+     - Not built yet. The detector, the ramp bench and the standby deck do
+       not exist.
+   * - R6
+     - From all-off, PHA rising and PHB rising 3 ns later (or together, or a
+       PHB glitch) each see the other gate off while it is still in its
+       delay, so both switches of a leg turn on. Up to 5.4 A flows through
+       0.93 Ω, about 40 times the 126 mA the straps carry.
+     - serious
+     - The two requests of a leg are made exclusive before the delay (by
+       decoding or a mutual-exclusion latch), then wait for the opposite
+       gate to be sensed off, then pass a turn-on delay that swallows short
+       glitches.
+     - The simultaneous, 3 ns and glitch cases of the overlap deck at every
+       corner and over 40 mismatch samples, with the peak VDD current
+       printed.
+     - Not built yet. The interlock and the overlap deck do not exist.
+   * - R7
+     - The drive and overlap decks need the operating point, the switch size
+       and the drivers, so the runtime that fixes the finger width arrived
+       only after the width was built into the sizing fit and the MOS
+       primitive. The stage was also too large for one unit of work.
+     - serious
+     - The first build times a stand-in (the switch arrays driven by ideal
+       gate sources) and fixes the finger width before sizing. The stage is
+       built in four units.
+     - The stand-in timing report, which must exist before the sizing tool
+       is written.
+     - Not built yet. The switch cells exist, but the stand-in has not been
+       timed, and the sizing tool and the stage units do not exist.
+   * - R8
+     - At ff_cold the VDD bus carries 73 mA average and 92 mA RMS. A met4
+       bus sized at the 14.9 mA/µm RMS limit (6.2 µm) carries 11.9 mA/µm
+       average, 1.74 times the 6.8 mA/µm average limit. A via1 allows about
+       0.29 mA average, which a check in mA per µm cannot see, and the PDK's
+       limits hold at 90 °C, not 125 °C.
+     - serious
+     - Average and RMS limits per metal and an average limit per via are
+       taken from the sky130 technology LEF, derated to 125 °C and checked
+       against the currents of the drive deck.
+     - A geometry-check case with a strap at exactly its RMS width that must
+       fail on average current, and a hand calculation of one strap and its
+       via count.
+     - Not built yet. The geometry check does not exist, and the switch
+       straps are not yet sized from current density.
+   * - M1
+     - A p+ ring does not collect the electrons injected when a low-side
+       drain undershoots VSS.
+     - minor
+     - Every nfet array gets an n-well collector ring tied to VDD outside its
+       p+ ring.
+     - The ring cases of the geometry check and the guard-ring fault.
+     - Not built yet. The collector ring is drawn for switch_n, but the
+       bridge top layout, the geometry check and the fault do not exist.
+   * - M2
+     - EN high with both phases low leaves the outputs floating, and at the
+       end of a burst the tank current runs through the body diodes for about
+       3 µs.
+     - minor
+     - EN low is the idle state, and a project row covers the end of a
+       burst.
+     - The end-of-burst bench (EN falling at the peak of the tank current,
+       every node within a diode drop of the rails).
+     - Not built yet. The end-of-burst row and its bench do not exist.
+   * - M3
+     - A fixed 5 V preload of the series capacitor is 11% off at 4.5 V, the
+       switch-resistance factor k was undefined, and correcting only the
+       numerator of the efficiency inflates it by up to 2 points.
+     - minor
+     - The preload follows {vdd} and the switch-resistance factor k of
+       Optimum Switch Sizing for Class DE Amplifier (Section 3.2, equation
+       3.19), and the efficiency is E_load / (E_supply − ΔE_stored).
+     - The synthetic-deck tests of the measurements, and the drive deck
+       compared with a start from rest.
+     - Not built yet. The drive deck, its measurements and the comparison do
+       not exist.
+   * - M4
+     - Thin-oxide input inverters fall outside the 5 V device set and the
+       primitive library.
+     - minor
+     - The input inverters use the 5 V devices, supplied from VLOGIC.
+     - The schematic-level corner runs of the input stage and its LVS.
+     - Not built yet. The input stage does not exist.
+   * - M5
+     - The operating point needs the extracted output capacitance, which a
+       clean build does not have when the solver runs.
+     - minor
+     - ``signoff extract`` runs before the operating-point solver.
+     - ``make`` on a clean clone.
+     - Not built yet. The solver and the bridge extraction do not exist.
+   * - M6
+     - The standby budget left out the detector and the off nfets of the
+       driver output stages at 125 °C.
+     - minor
+     - Both are counted in the standby budget.
+     - The standby deck against standby_current and standby_current_hot.
+     - Not built yet. The detector, the drivers and the standby deck do not
+       exist.
+   * - M7
+     - Mismatch runs had not been timed with per-instance mismatch models.
+     - minor
+     - The stand-in timing includes a few mismatch samples.
+     - The stand-in timing.
+     - Not built yet. The stand-in has not been timed.
+   * - M8
+     - The leakage per µm came from a single 10 µm finger, while arrays of
+       20 µm fingers leak less (0.43 pA/µm at tt and 27 °C).
+     - minor
+     - No change is needed, because the standby budget built on the
+       single-finger figure is conservative.
+     - The standby deck against standby_current.
+     - Not built yet. The standby deck does not exist.
+
+3 Cases from a later reading
+============================
+
+A later reading of the architecture and the specification found the two cases
+in the table below. They come from reading alone, and nothing was simulated
+for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 25 18 20
+
+   * - No.
+     - Failing case
+     - Rule adopted
+     - Test or run
+     - Status
+   * - 1
+     - Stale level-shifter state when VLOGIC returns. If VLOGIC collapses
+       during a burst with EN and PHA high, both pull-downs of each shifter
+       turn off and the cross-coupled pfets keep the stale EN = PHA = 1,
+       while the detector forces the low sides on. The controller then sets
+       EN and PHA low and VLOGIC rises slowly. The detector can release near
+       1.0 V, where the 5 V pull-downs are close to threshold and must
+       overcome pfets with about 5 V of gate drive. At slow-n and cold they
+       may not flip, and the stale command turns on the high side of leg A
+       with EN low.
+     - The detector holds the EN-low state until a shifter can overwrite
+       either stored state.
+     - The VLOGIC ramp bench first latches EN and a phase high, drops
+       VLOGIC, sets the inputs low and then ramps VLOGIC slowly. Pending key
+       gainbridge:case:vlogic_return_stale_shifter.
+     - not built yet; listed in signoff/pending
+   * - 2
+     - The merged-finger fallback netlist drops the metal resistance. In an
+       "rc" netlist every finger reaches its own node of the metal mesh.
+       Merging parallel fingers shorts those nodes and removes the
+       resistance between them, while the acceptance test checks only the
+       schematic match and half of the capacitance. If the layout adds 1 Ω,
+       the metal loss at ss_hot is 0.889/42.1 of the load power, so the
+       stage falls from about 96.9% to near 94.8%, below the guaranteed 95%.
+       The merged netlist still prints about 96.9%, and a path-resistance
+       deck on the same merged netlist reads low as well.
+     - The path-resistance DC deck always runs on the full "rc" netlist, and
+       the resistance it measures is placed in series with each merged
+       switch.
+     - The path-resistance DC deck on the full "rc" netlist, and one ss_hot
+       drive run compared with the unmerged netlist. Pending key
+       gainbridge:case:merged_fingers_drop_metal.
+     - not built yet; listed in signoff/pending
