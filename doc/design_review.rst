@@ -18,35 +18,12 @@ budgets. Every finding was checked against the sign-off manual,
 the PDK or a short probe before the architecture was changed. Each serious
 finding must be closed by the test or run named for it below.
 
-Little of the stage exists yet. The two power switch cells are drawn by
-gainbridge.layout and are clean in DRC, LVS and extraction with
-parasitics = "rc" under ``signoff run signoff/bridge.toml``. They are listed in
-the table below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 20 10 10 10
-
-   * - Cell
-     - Device
-     - Total width
-     - Fingers
-     - Finger width
-   * - switch_n
-     - nfet_g5v0d10v5
-     - 5000 µm
-     - 125
-     - 40 µm
-   * - switch_p
-     - pfet_g5v0d10v5
-     - 9000 µm
-     - 225
-     - 40 µm
-
-switch_n is placed in a closed p+ ring, with an n-well collector ring tied to
-VDD outside it. The stage itself, its benches, the stand-in timing, the
-VLOGIC-absent detector, the interlock and the geometry check are not built
-yet.
+Little of the stage exists yet. The two power switch cells, switch_n and
+switch_p, are drawn by gainbridge.layout and are clean in DRC, LVS and
+extraction with parasitics = "rc" under ``signoff run signoff/bridge.toml``.
+Their sizes and figures are given in the datasheet section of the power switch
+cells. The stage itself, its benches, the stand-in timing, the VLOGIC-absent
+detector, the interlock and the geometry check are not built yet.
 
 2 Findings of the first review
 ==============================

@@ -144,12 +144,12 @@ for 2 cores (the same command under ``taskset -c 0,1``).
      - Wall time
      - CPU time
    * - 8
-     - 1 min 27 s
-     - 4 min 06 s
+     - 1 min 21 s
+     - 3 min 55 s
    * - 2
      - 2 min 21 s
      - 3 min 54 s
 
 A whole ``.ci/run`` on a clean clone with an empty HOME, which installs the
-virtual environment, runs the tests and this sign-off, took 2 min 17 s of wall
+virtual environment, runs the tests and this sign-off, took 2 min 11 s of wall
 time on the 8 cores.
