@@ -28,20 +28,32 @@ def test_good_file_writes_both_views(tmp_path):
     assert lines[1] == ".subckt switch_n D G S VSS VDD"
     devices = [line for line in lines if line.startswith("XM")]
     assert len(devices) == 6
-    assert devices[0] == "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5"
+    assert devices[0] == "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=0.85 as=1.7 pd=5.34 ps=10.68"
 
 
 def test_pfet_body_is_vdd(tmp_path):
     arrays = read_params_text(tmp_path, GOOD)
     text = schematic("switch_p", arrays["switch_p"], "params.toml")
     assert ".subckt switch_p D G S VDD" in text
-    assert "XM3 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5" in text
+    assert "XM3 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=0.85 as=1.7 pd=5.34 ps=10.68" in text
 
 
 def test_one_edit_moves_both_views(tmp_path):
     code, _, spice = run(tmp_path, GOOD.replace("fingers = 6", "fingers = 3"))
     assert code == 0
     assert sum(line.startswith("XM") for line in spice.read_text().splitlines()) == 3
+
+
+@pytest.mark.parametrize("cell, fingers", [("switch_n", 30), ("switch_p", 49)])
+def test_junctions_add_up_to_the_drawn_diffusion(tmp_path, layer, cell, fingers):
+    # source and drain area is the diffusion that no gate covers, read from the GDS
+    code, gds, spice = run(tmp_path, GOOD.replace("fingers = 6", f"fingers = {fingers}")
+                           .replace("fingers = 4", f"fingers = {fingers}"), cell)
+    assert code == 0
+    diffusion = layer(gds, "diff")
+    open_area = (diffusion - layer(gds, "poly")).area() * 1e-6
+    junctions = sum(float(value) for value in re.findall(r"\ba[ds]=(\S+)", spice.read_text()))
+    assert junctions == pytest.approx(open_area, rel=1e-6)
 
 
 def read_params_text(tmp_path, text):

@@ -136,6 +136,24 @@ class MosArray:
                 found.append((snap(x + index * self.pitch), "S" if index % 2 == 0 else "D"))
         return found
 
+    def junctions(self):
+        """(ad, as, pd, ps) of every finger in um2 and um, as the extraction shares the stripes.
+
+        A stripe between two fingers gives each half its area and its length plus
+        one stripe width; a stripe at a block's end belongs to its one finger."""
+        found = []
+        for size in self.blocks():
+            for index in range(size):
+                sides = {}
+                for stripe in (index, index + 1):
+                    net = "S" if stripe % 2 == 0 else "D"
+                    shared = 0 < stripe < size
+                    area = STRIPE * self.finger_width / (2 if shared else 1)
+                    perimeter = (self.finger_width + STRIPE) * (1 if shared else 2)
+                    sides[net] = (round(area, 6), round(perimeter, 6))
+                found.append((sides["D"][0], sides["S"][0], sides["D"][1], sides["S"][1]))
+        return found
+
     def straps(self):
         """(bottom, top, net) of the met2 straps over the diffusion, alternating from the source."""
         width = self.finger_width
