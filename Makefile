@@ -9,11 +9,11 @@ PY      := $(VENV)/bin/python
 
 CELLS   := switch_n switch_p
 PARAMS  := cells/switches/params.toml
-LIBRARY := $(wildcard gainbridge/*.py gainbridge/layout/*.py)
+LIBRARY := $(wildcard gainbridge/layout/*.py)
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all layout signoff test lock-refresh clean
+.PHONY: all layout signoff test standin standin-netlists standin-extraction-times lock-refresh clean
 
 all: signoff
 
@@ -31,15 +31,105 @@ layout: $(GDS) $(SPICE)
 build/gds/%.gds build/spice/%.spice &: layout/%.py $(PARAMS) $(LIBRARY) | $(VENV)/ready
 	$(PY) layout/$*.py --params $(PARAMS) --gds build/gds/$*.gds --spice build/spice/$*.spice
 
+# ---------------------------------------------------------------- merged-finger netlists
+
+# Fingers merged into one device per switch, in $(3), from the full rc netlists
+# in $(1) and the schematics in $(2). The added path and gate resistances are
+# measured on the full rc netlist, because merging shorts the metal mesh, and
+# the merged netlist must give both back within 1%.
+MERGE_TOOLS := gainbridge/merge.py gainbridge/resistance.py gainbridge/spice.py \
+               benches/path_resistance.sp benches/gate_resistance.sp
+
+define merge
+	for kind in on gate; do \
+	    $(PY) -m gainbridge.resistance measure --kind $$kind --corner tt --folder $(3)/runs/schematic_$$kind \
+	        --out $(3)/schematic_$$kind.toml $(CELLS:%=$(2)/%.spice) || exit 1; \
+	    $(PY) -m gainbridge.resistance measure --kind $$kind --corner tt --folder $(3)/runs/rc_$$kind \
+	        --out $(3)/rc_$$kind.toml $(CELLS:%=$(1)/%.spice) || exit 1; \
+	done
+	for cell in $(CELLS); do \
+	    half=$$($(PY) -m gainbridge.resistance added $$cell $(3)/schematic_on.toml $(3)/rc_on.toml --share 0.5) || exit 1; \
+	    gate=$$($(PY) -m gainbridge.resistance added $$cell $(3)/schematic_gate.toml $(3)/rc_gate.toml --kind gate) || exit 1; \
+	    $(PY) -m gainbridge.merge --cell $$cell --extracted $(1)/$$cell.spice --schematic $(2)/$$cell.spice \
+	        --drain-ohm $$half --source-ohm $$half --gate-ohm $$gate --out $(3)/$$cell.spice || exit 1; \
+	done
+	for kind in on gate; do \
+	    $(PY) -m gainbridge.resistance measure --kind $$kind --corner tt --folder $(3)/runs/merged_$$kind \
+	        --out $(3)/merged_$$kind.toml $(CELLS:%=$(3)/%.spice) || exit 1; \
+	    $(PY) -m gainbridge.resistance compare --kind $$kind $(3)/rc_$$kind.toml $(3)/merged_$$kind.toml --within 1 || exit 1; \
+	done
+endef
+
+build/extracted/ready: $(GDS) $(SPICE) signoff/full_rc.toml
+	$(SIGNOFF) extract signoff/full_rc.toml $(CELLS) --to $(@D) --out build/signoff/full_rc
+	touch $@
+
+build/merged/ready: build/extracted/ready $(MERGE_TOOLS) | $(VENV)/ready
+	$(call merge,build/extracted,build/spice,build/merged)
+	touch $@
+
 # ---------------------------------------------------------------- sign-off
 
-signoff: layout
+signoff: layout build/merged/ready
 	$(SIGNOFF) run signoff/bridge.toml
 
 # ---------------------------------------------------------------- tests
 
 test: | $(VENV)/ready
 	$(PY) -m pytest -q
+
+# ---------------------------------------------------------------- stand-in timing (not run by CI)
+
+STANDIN   := build/standin
+WIDTHS    := w20 w40 w50
+NETLISTS  := $(STANDIN)/netlists
+STANDIN_RUNS := --variants w40 w20 w50 merged \
+                --extra w40:drive:tt:sparse w40:from_rest:tt w40c:drive:ss_hot merged:from_rest:tt merged:drive:tt:sparse
+
+$(STANDIN)/layout/%/ready: benches/standin/params_%.toml $(LIBRARY) | $(VENV)/ready
+	for cell in $(CELLS); do \
+	    $(PY) layout/$$cell.py --params $< --gds $(@D)/$$cell.gds --spice $(@D)/$$cell.spice || exit 1; \
+	done
+	touch $@
+
+$(NETLISTS)/%/ready: $(STANDIN)/layout/%/ready signoff/full_rc.toml
+	$(SIGNOFF) extract signoff/full_rc.toml $(CELLS) -D layouts=$(<D) -D schematics=$(<D) --to $(@D) --out $(STANDIN)/signoff/$*
+	touch $@
+
+$(NETLISTS)/w40c/ready: $(STANDIN)/layout/w40/ready benches/standin/switches_c.toml
+	$(SIGNOFF) extract benches/standin/switches_c.toml $(CELLS) -D layouts=$(<D) --to $(@D) --out $(STANDIN)/signoff/w40c
+	touch $@
+
+.SECONDARY:
+
+MERGED := $(NETLISTS)/merged
+
+$(MERGED)/ready: $(NETLISTS)/w40/ready $(MERGE_TOOLS)
+	$(call merge,$(NETLISTS)/w40,$(STANDIN)/layout/w40,$(MERGED))
+	touch $@
+
+standin-netlists: $(WIDTHS:%=$(NETLISTS)/%/ready) $(NETLISTS)/w40c/ready $(MERGED)/ready
+
+standin: standin-netlists
+	for width in $(WIDTHS); do \
+	    for kind in on gate; do \
+	        $(PY) -m gainbridge.resistance measure --kind $$kind --corner tt --folder $(STANDIN)/resistance/runs/$$width-$$kind \
+	            --out $(STANDIN)/resistance/$$width-rc-$$kind.toml $(CELLS:%=$(NETLISTS)/$$width/%.spice) || exit 1; \
+	        $(PY) -m gainbridge.resistance measure --kind $$kind --corner tt --folder $(STANDIN)/resistance/runs/$$width-schematic-$$kind \
+	            --out $(STANDIN)/resistance/$$width-schematic-$$kind.toml $(CELLS:%=$(STANDIN)/layout/$$width/%.spice) || exit 1; \
+	    done; \
+	done
+	$(PY) -m gainbridge.standin $(STANDIN_RUNS) --netlists $(NETLISTS) --out $(STANDIN)
+
+# Run alone, so the wall time is not shared with other jobs.
+standin-extraction-times: $(WIDTHS:%=$(STANDIN)/layout/%/ready)
+	rm -f $(STANDIN)/extraction_times.txt
+	for width in $(WIDTHS); do \
+	    /usr/bin/time -a -o $(STANDIN)/extraction_times.txt -f "$$width %e s wall %U s user %S s system" \
+	        $(SIGNOFF) extract signoff/full_rc.toml $(CELLS) -D layouts=$(STANDIN)/layout/$$width \
+	        -D schematics=$(STANDIN)/layout/$$width --to $(STANDIN)/timed/$$width --out $(STANDIN)/timed/$$width/signoff || exit 1; \
+	done
+	cat $(STANDIN)/extraction_times.txt
 
 # ---------------------------------------------------------------- upkeep
 

@@ -19,6 +19,16 @@ Both build a virtual environment in build/venv from pyproject.toml first, so
 they work with an empty HOME. `.ci/run` installs what it uses, runs both, and
 prints the list of open items, signoff/pending.
 
+Before sign-off, `make` extracts the switch cells with Magic's full rc
+parasitics (signoff/full_rc.toml), measures the path and gate resistance that
+the layout adds, and writes the merged-finger netlists in build/merged that
+signoff/bridge.toml names as the cells' extracted netlists. The reason is
+given in the stand-in timing report (doc/runtime.rst).
+
+`make standin` times the stand-in bridge at three finger widths and with the
+merged netlists. It is a study, takes about 50 minutes on 8 cores, and is not
+run by CI.
+
 ## 2 Sign-off
 
 Sign-off is the machine's `signoff` command, which is required. Only a run
@@ -34,7 +44,7 @@ The following tools must be on PATH.
 |---|---|
 | signoff | DRC, LVS, extraction and the specification rows |
 | Magic, Netgen, KLayout | run by signoff for DRC, LVS and extraction |
-| ngspice | benches |
+| ngspice | benches, the resistance decks and the measurement tests |
 | Python 3.11 (`python3.11`) and GNU make | the package and the flow |
 | rsync | `make lock-refresh` only |
 
