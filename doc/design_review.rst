@@ -20,10 +20,12 @@ finding must be closed by the test or run named for it below.
 
 Little of the stage exists yet. The two power switch cells, switch_n and
 switch_p, are drawn by gainbridge.layout and are clean in DRC, LVS and
-extraction with parasitics = "rc" under ``signoff run signoff/bridge.toml``.
-Their sizes and figures are given in the datasheet section of the power switch
-cells. The stage itself, its benches, the stand-in timing, the VLOGIC-absent
-detector, the interlock and the geometry check are not built yet.
+extraction under ``signoff run signoff/bridge.toml``. Their sizes and figures
+are given in the datasheet section of the power switch cells. The stand-in
+timing has fixed the finger width and the route of the benches (merged-finger
+netlists), and its figures are in the stand-in timing report. The stage
+itself, its benches, the VLOGIC-absent detector, the interlock and the
+geometry check are not built yet.
 
 2 Findings of the first review
 ==============================
@@ -81,8 +83,10 @@ them, are given in the table below.
        extraction does not model.
      - A DC deck on the extracted netlist against the schematic, and the
        ss_hot efficiency compared between "c" and "rc".
-     - Not built yet. The "rc" setting is in place for switch_n and
-       switch_p, but the path-resistance row and its DC deck do not exist.
+     - Partly run. The DC deck (benches/path_resistance.sp) finds that the
+       switch cells add 0.117 ohm and 0.173 ohm, and on the stand-in "c"
+       reads 97.36% against 96.77% with "rc" at ss_hot, so the metal costs
+       0.59 points. The project row on the stage's path is not built.
    * - R4
      - At 20 µm fingers the four switches hold 1,400 fingers, not 700. A bare
        1,400-finger bridge runs at 22.6 CPU-s per simulated µs plus 37 s of
@@ -96,8 +100,11 @@ them, are given in the table below.
      - The stand-in timing (device count, node count with "rc", extraction
        time and simulated µs per CPU-s at three corners and a few mismatch
        samples), then the whole CI time on a clean clone.
-     - Not built yet. The switch cells use 40 µm fingers, but the stand-in
-       timing that must confirm the width has not been run.
+     - Run. With KLU the full rc bridge costs 104 to 186 CPU-minutes for the
+       CI run list at 50 µm to 20 µm, over the 94 CPU-minutes allowed, so the
+       merged-finger netlists (4.6 CPU-minutes) are the route, and the width
+       stays at 40 µm. Whole CI on a clean clone took 2 min 49 s on two
+       cores. The stage's own timing comes with the stage.
    * - R5
      - A detector that releases above 1.62 V holds the stage off at ss_hot.
        A plain 5 V inverter trips at 1.75 V to over 2.0 V and draws 28 µA to
@@ -137,8 +144,9 @@ them, are given in the table below.
        built in four units.
      - The stand-in timing report, which must exist before the sizing tool
        is written.
-     - Not built yet. The switch cells exist, but the stand-in has not been
-       timed, and the sizing tool and the stage units do not exist.
+     - Run for the stand-in. The timing report exists and fixed the width
+       before the sizing tool. The sizing tool and the stage units do not
+       exist.
    * - R8
      - At ff_cold the VDD bus carries 73 mA average and 92 mA RMS. A met4
        bus sized at the 14.9 mA/µm RMS limit (6.2 µm) carries 11.9 mA/µm
@@ -212,7 +220,9 @@ them, are given in the table below.
      - minor
      - The stand-in timing includes a few mismatch samples.
      - The stand-in timing.
-     - Not built yet. The stand-in has not been timed.
+     - Run. Three tt_mm samples of the 2 µs toggle deck cost 6% more than
+       the nominal run on the full rc netlist and 4.4 CPU-s each on the
+       merged netlists.
    * - M8
      - The leakage per µm came from a single 10 µm finger, while arrays of
        20 µm fingers leak less (0.43 pA/µm at tt and 27 °C).
@@ -270,4 +280,8 @@ for them.
      - The path-resistance DC deck on the full "rc" netlist, and one ss_hot
        drive run compared with the unmerged netlist. Pending key
        gainbridge:case:merged_fingers_drop_metal.
-     - not built yet; listed in signoff/pending
+     - fixed for the switch cells: ``make`` measures the path and gate
+       resistance on the full rc netlist, puts them in series in the merged
+       netlist and requires them back within 1%, and the stand-in's merged
+       and unmerged runs agree within 0.01 points at every corner. The
+       stage's own merged netlist is not built; listed in signoff/pending

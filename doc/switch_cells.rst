@@ -106,14 +106,27 @@ The interconnect stack is given below.
 The straps are not yet sized from the drive currents, and the primitive has no
 test cell of its own. Both gaps are listed in signoff/pending.
 
-3 Sign-off
-----------
+3 Schematic and netlists
+------------------------
 
-The results below are from ``signoff run signoff/bridge.toml`` on a machine
-with 8 cores. The run ended SIGNOFF OPEN, because the specification rows of the
-stage (bridge:spec:*) have no stage or benches yet and are pending. DRC (the
-kit's KLayout deck and Magic's full rules), LVS and rc extraction passed for
-both cells.
+The schematic netlist (build/spice) holds one kit device per finger with the
+drain and source areas and perimeters that the layout draws. A stripe between
+two fingers gives each half its area, and a stripe at a block's end belongs to
+its one finger, as Magic's extraction counts them. tests/test_switch.py holds
+the summed areas to the diffusion that no gate covers in the GDS.
+
+``make`` extracts both cells with Magic's full rc parasitics through
+signoff/full_rc.toml (build/extracted) and from them writes the merged-finger
+netlists (build/merged) that signoff/bridge.toml names as the cells' extracted
+netlists. Each merged netlist holds one kit device per switch, the capacitors
+of Magic's extraction summed per pair of nets, and series resistors at the
+drain, source and gate that put back the resistance of the full rc netlist.
+The reasons and the accuracy are given in the stand-in timing report.
+
+The netlists of the 40 um cells are compared in the table below. The counts
+are of the netlist lines, and the resistances are those of
+benches/path_resistance.sp and benches/gate_resistance.sp at tt, written by
+``make`` to the TOML files in build/merged.
 
 .. list-table::
    :header-rows: 1
@@ -121,35 +134,54 @@ both cells.
    * - Figure
      - switch_n
      - switch_p
-   * - Devices in the extracted netlist
+   * - Devices, full rc
      - 125
      - 225
-   * - Resistors in the extracted netlist
+   * - Resistors, full rc
      - 9381
      - 17116
    * - Wiring capacitance (CELL.wiring_fF)
      - 2276 fF
      - 4999 fF
+   * - On-resistance, schematic
+     - 0.362 ohm
+     - 0.567 ohm
+   * - On-resistance, full rc and merged
+     - 0.479 ohm and 0.477 ohm
+     - 0.740 ohm and 0.739 ohm
+   * - Gate resistance, full rc and merged
+     - 11.16 ohm and 11.18 ohm
+     - 8.87 ohm and 8.91 ohm
 
-The extracted netlists are build/signoff/bridge/netlists/switch_n.spice and
-switch_p.spice. The device counts were taken by counting their device lines.
+4 Sign-off
+----------
 
-The wall time of the whole run is given below for the machine's 8 cores and
-for 2 cores (the same command under ``taskset -c 0,1``).
+The results are from ``signoff run signoff/bridge.toml`` in a whole
+``.ci/run`` on a clean clone of commit 8124727 with an empty HOME, pinned to
+two cores by ``taskset -c 6,7``. The run ended SIGNOFF OPEN, because the
+specification rows of the stage (``bridge:spec:*``) have no stage or benches
+yet and are pending. DRC (the kit's KLayout deck and Magic's full rules), LVS
+and extraction passed for both cells, and the merged netlists matched the
+schematics and held all of Magic's capacitance.
+
+The times of that run are given in the table below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Cores
-     - Wall time
-     - CPU time
-   * - 8
-     - 1 min 21 s
-     - 3 min 55 s
-   * - 2
-     - 2 min 21 s
-     - 3 min 54 s
+   * - Step
+     - Wall time on 2 cores
+   * - apt and the virtual environment
+     - 21 s
+   * - ``make test``
+     - 46 s
+   * - full rc extraction (``signoff extract signoff/full_rc.toml``)
+     - 36 s
+   * - resistance decks and merged netlists
+     - 26 s
+   * - ``signoff run signoff/bridge.toml``
+     - 38 s
+   * - whole ``.ci/run``
+     - 2 min 49 s
 
-A whole ``.ci/run`` on a clean clone with an empty HOME, which installs the
-virtual environment, runs the tests and this sign-off, took 2 min 11 s of wall
-time on the 8 cores.
+The machine had 8 cores, of which the run was given two.

@@ -46,7 +46,7 @@ def measure(netlists, corner, folder, limits=LIMITS, kind="on"):
 
 
 def write_figures(path, figures, corner, netlists):
-    lines = [f"# on-resistance at {corner} from {' '.join(map(str, netlists))}"]
+    lines = [f"# resistance at {corner} from {' '.join(map(str, netlists))}"]
     lines += [f"{name} = {value:.6g}" for name, value in figures.items()]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
