@@ -1,14 +1,14 @@
 # ============================================================================
-# resistance.py     switch on-resistance from the DC deck
+# resistance.py     switch on-resistance and gate resistance decks
 # ============================================================================
 
 import argparse
 import math
 import sys
-import tomllib
 from pathlib import Path
 
 from . import spice
+from .tomlfile import load
 
 DECK    = spice.ROOT / "benches" / "path_resistance.sp"
 LIMITS  = spice.ROOT / "signoff" / "bridge.limits.toml"
@@ -53,13 +53,7 @@ def write_figures(path, figures, corner, netlists):
 
 
 def read_figures(path, kind="on"):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise ResistanceError(f"{path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise ResistanceError(f"{path} cannot be read: {problem}") from None
+    table = load(path, "figure table", ResistanceError)
     names = KINDS[kind][1].values()
     for name in names:
         value = table.get(name)

@@ -7,9 +7,10 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from .tomlfile import load
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -33,13 +34,7 @@ class Corner:
 
 def read_corners(path):
     """{name: Corner} from the [[corner]] tables of a limits file."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SpiceError(f"limits file {path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise SpiceError(f"limits file {path} cannot be read: {problem}") from None
+    table = load(path, "limits file", SpiceError)
     corners = {}
     for entry in table.get("corner", []):
         try:

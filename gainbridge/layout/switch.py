@@ -6,8 +6,8 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 
+from ..tomlfile import load
 from .draw import Canvas, LayoutError
 from .mos import MosArray
 from .rings import collector_ring, tap_ring, thick_oxide, well
@@ -24,13 +24,7 @@ KEYS = {"device": str, "finger_width": float, "fingers": int, "length": float}
 
 def read_params(path):
     """{cell: MosArray} from the parameter file; any fault in it raises LayoutError."""
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise LayoutError(f"parameter file {path} is missing") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
-        raise LayoutError(f"parameter file {path} cannot be read: {problem}") from None
+    table = load(path, "parameter file", LayoutError)
     arrays = {}
     for cell in CELLS:
         entry = table.get(cell)
