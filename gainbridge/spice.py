@@ -116,12 +116,11 @@ def run(deck, folder, corner, cells=(), seed=None, options=""):
         process = subprocess.Popen([executable, "-b", "deck.sp"], cwd=folder, env=environment,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    text = (folder / "run.log").read_text(errors="replace")
-    result = parse(text, folder)
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        raise SpiceError(f"ngspice exited with {code} in {folder}")
+    result = parse((folder / "run.log").read_text(errors="replace"), folder)
     result.cpu_s = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0:
-        raise SpiceError(f"ngspice exited with {process.returncode} in {folder}")
     return result
 
 

@@ -97,3 +97,12 @@ def test_a_small_deck_runs(tmp_path):
     result = spice.run(deck, tmp_path / "run", spice.Corner("ss_hot", "ss", 4.5, 125.0))
     assert result.figures["half_v"] == pytest.approx(2.25)
     assert result.cpu_s > 0 and result.equations >= 3
+    # ngspice's own transient clock is part of the process's CPU time
+    assert 0 <= result.transient_s <= result.cpu_s
+
+
+def test_ngspice_exit_code_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* broken\nv1 a 0 1\nr1 a 0 1\n.control\nop\nquit 3\n.endc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="exited with 3"):
+        spice.run(deck, tmp_path / "run", spice.Corner("tt", "tt", 5.0, 27.0))
