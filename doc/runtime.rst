@@ -14,8 +14,8 @@ stage's benches will simulate merged-finger netlists of the switch cells, in
 which the fingers of each switch are one kit device and the path and gate
 resistance of Magic's full rc extraction are put back as series resistors.
 signoff/bridge.toml names these netlists as the cells' extracted netlists, and
-signoff accepts them (they match the schematic and hold all of Magic's
-capacitance).
+signoff accepts them: in the ``.ci/run`` of section 6 they matched the
+schematic and held all of Magic's capacitance.
 
 The full rc netlist does not fit the CI allowance at any finger width that was
 tried. The four switches alone would need 104 to 186 CPU-minutes for the CI run
@@ -166,8 +166,9 @@ table below.
 
 The schematic on-resistance is 0.362 ohm (switch_n) and 0.567 ohm (switch_p)
 at every width. The 40 um figures agree with the planning probe of the same
-cells (0.117 ohm and 0.173 ohm added). With the gate capacitance from the same
-deck (9.2 pF and 15.5 pF at 40 um), the gate time constant is 0.10 ns and
+cells (0.117 ohm and 0.173 ohm added). With the gate capacitance that the same
+deck prints (9.2 pF and 15.5 pF at 40 um, in
+build/standin/resistance/runs/w40-gate/run.log), the gate time constant is 0.10 ns and
 0.14 ns, far under the 7.2 ns edge limit. The 0.29 ohm that the 40 um cells
 add is nearly twice the plan's 0.15 ohm for the whole power path; the strap
 sizing of the MOS primitive is open in signoff/pending.

@@ -124,7 +124,8 @@ drain, source and gate that put back the resistance of the full rc netlist.
 The reasons and the accuracy are given in the stand-in timing report.
 
 The netlists of the 40 um cells are compared in the table below. The counts
-are of the netlist lines, and the resistances are those of
+are of the lines of the netlists in build/extracted after ``make``, the capacitance is
+signoff's CELL.wiring_fF from the run of section 4, and the resistances are those of
 benches/path_resistance.sp and benches/gate_resistance.sp at tt, written by
 ``make`` to the TOML files in build/merged.
 
