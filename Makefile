@@ -18,7 +18,7 @@ LOADS   := transducer_a transducer_b transducer_c small_1 small_2 small_3 small_
            large_a large_b large_c large_d large_e large_f
 TABLES  := $(addprefix tests/fixtures/,paper_tables_1_2.csv thesis_table_3_1.csv thesis_table_3_6.csv)
 
-.PHONY: all layout models signoff test standin standin-netlists standin-extraction-times lock-refresh \
+.PHONY: all layout schematics models signoff test standin standin-netlists standin-extraction-times lock-refresh \
         reference-tables sizing-extract sizing-figure proof clean
 
 all: models $(UNIT_FINGER) signoff
@@ -36,6 +36,32 @@ layout: $(GDS) $(SPICE)
 
 build/gds/%.gds build/spice/%.spice &: layout/%.py $(PARAMS) $(LIBRARY) cells/current_limits.toml | $(VENV)/ready
 	$(PY) layout/$*.py --params $(PARAMS) --gds build/gds/$*.gds --spice build/spice/$*.spice
+
+# ---------------------------------------------------------------- xschem cells and benches
+
+XSCHEM    ?= xschem
+INTERFACE := input_stage level_shifter vlogic_detector interface
+DRAWN     := $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc
+BENCHES   := interface_ramp interface_shifter
+NETLISTED := $(INTERFACE:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
+
+# xschem exits 0 without a netlist when it cannot read a file, so the netlist
+# is checked. It fails on a fresh HOME that has no .xschem folder.
+define xschem_netlist
+	mkdir -p $(@D) "$$HOME/.xschem"
+	rm -f $@
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory$(2)' -o $(@D) -N $(@F) $(1) > $@.out 2>&1 \
+	    || { cat $@.out; exit 1; }
+	grep -q '$(3)' $@ || { cat $@.out; echo "xschem wrote no netlist of $(1)"; rm -f $@; exit 1; }
+endef
+
+schematics: $(NETLISTED)
+
+$(INTERFACE:%=build/spice/%.spice): build/spice/%.spice: $(DRAWN)
+	$(call xschem_netlist,cells/$*/$*.sch,; set top_is_subckt 1,^\.subckt $* )
+
+build/benches/interface_%.spice: benches/interface/%.sch $(DRAWN)
+	$(call xschem_netlist,$<,,^xdut )
 
 # ---------------------------------------------------------------- merged-finger netlists
 
@@ -140,7 +166,7 @@ current-limits: | $(VENV)/ready
 
 # ---------------------------------------------------------------- sign-off
 
-signoff: layout build/merged/ready models
+signoff: layout build/merged/ready models schematics | $(VENV)/ready
 	$(SIGNOFF) run signoff/bridge.toml
 
 # ---------------------------------------------------------------- primitive test cells
@@ -200,8 +226,17 @@ primitive-pictures: $(PICTURED:%=build/primitives/%.gds) tools/render_layout.py 
 
 # ---------------------------------------------------------------- tests
 
-test: | $(VENV)/ready
+test: schematics | $(VENV)/ready
 	$(PY) -m pytest -q
+
+# ---------------------------------------------------------------- crossings (not run by CI)
+
+# The interface benches at the process-temperature crossings that no corner
+# reaches, judged by the interface rows of signoff/bridge.toml.
+.PHONY: crossings
+
+crossings: schematics | $(VENV)/ready
+	$(PY) -m gainbridge.crossings --jobs 4 --folder build/crossings
 
 # ---------------------------------------------------------------- stand-in timing (not run by CI)
 

@@ -26,8 +26,11 @@ timing has fixed the finger width and the route of the benches (merged-finger
 netlists), and its figures are in the stand-in timing report. The transducer
 load models, the class-DE operating-point solver, the switch sizing tool with
 its ngspice proof, the layout primitives' test cells and the geometry check are
-built and have their own reports. The stage itself, its benches, the
-VLOGIC-absent detector and the interlock are not built yet.
+built and have their own reports. The 1.8-to-5 V interface (input stages,
+level shifters and the VLOGIC-absent detector) is drawn in xschem and meets
+its rows on the schematic at every corner, temperature and mismatch sample
+(interface datasheet). The rest of the stage, its benches, the interlock and
+every layout beyond the switch cells are not built yet.
 
 2 Findings of the first review
 ==============================
@@ -71,8 +74,14 @@ them, are given in the table below.
        not caught stays a listed miss.
      - The fault run at the three corners before the fault entry goes in,
        recorded in the fault's report.
-     - Not built yet. The level shifter, the drive deck and the fault do not
-       exist.
+     - Not built yet. The level shifter exists and its outputs are buffered,
+       and on the interface's shifter bench a pull-down cut from 10 µm to
+       1 µm kept every output edge under 0.2% of the on-time at ss_hot, tt
+       and ff_cold, because the output inverters regenerate the edge. That
+       was a trial run of a changed netlist, which is not in the
+       repository. The fault is therefore expected to be a
+       listed miss. The drive deck and the fault entry come with the stage
+       schematic.
    * - R3
      - Extraction with "c" leaves out the power-path metal. A layout whose
        straps add 1 Ω costs 5.4 mW at ss_hot and falls to about 94.5%,
@@ -120,8 +129,13 @@ them, are given in the table below.
        voltage.
      - The VLOGIC ramp bench at every corner and crossing, and the standby
        deck at ff at 27 °C and 125 °C.
-     - Not built yet. The detector, the ramp bench and the standby deck do
-       not exist.
+     - Partly run. The ramp bench on the interface schematic gives releases
+       of 1.073 V to 1.267 V at the three corners at −40 °C, 27 °C and
+       125 °C, and 1.186 V to 1.201 V over 40 samples, with at least 310 mV
+       above every shifter's overwrite voltage and a bias of at most
+       0.355 uA (``signoff run signoff/bridge.toml``). ``make crossings``
+       gives 1.005 V to 1.387 V at the crossings (interface datasheet). The
+       standby deck and the layout come later.
    * - R6
      - From all-off, PHA rising and PHB rising 3 ns later (or together, or a
        PHB glitch) each see the other gate off while it is still in its
@@ -208,7 +222,9 @@ them, are given in the table below.
      - minor
      - The input inverters use the 5 V devices, supplied from VLOGIC.
      - The schematic-level corner runs of the input stage and its LVS.
-     - Not built yet. The input stage does not exist.
+     - Partly run. The input stage uses nfet_g5v0d10v5 and pfet_g5v0d10v5
+       on VLOGIC and passes every interface row on the schematic. Its layout
+       and LVS come with the top layout.
    * - M5
      - The operating point needs the extracted output capacitance, which a
        clean build does not have when the solver runs.
@@ -225,8 +241,9 @@ them, are given in the table below.
      - minor
      - Both are counted in the standby budget.
      - The standby deck against standby_current and standby_current_hot.
-     - Not built yet. The detector, the drivers and the standby deck do not
-       exist.
+     - Partly run. The detector's bias is held to 0.5 uA by the
+       detector_bias row (at most 0.355 uA). The drivers and the standby deck
+       do not exist yet.
    * - M7
      - Mismatch runs had not been timed with per-instance mismatch models.
      - minor
@@ -275,7 +292,12 @@ for them.
      - The VLOGIC ramp bench first latches EN and a phase high, drops
        VLOGIC, sets the inputs low and then ramps VLOGIC slowly. Pending key
        gainbridge:case:vlogic_return_stale_shifter.
-     - not built yet; listed in signoff/pending
+     - built on the interface: the ramp bench latches EN and PHA high,
+       drops VLOGIC, sets the inputs low and ramps slowly, and EN_H stays
+       within 2.7 mV of the EN-low state (row forced_state) while every
+       shifter overwrites 310 mV or more below the release (row
+       overwrite_below_release). Both outputs at VSS on the stage come with
+       the sequencing row; listed in signoff/pending
    * - 2
      - The merged-finger fallback netlist drops the metal resistance. In an
        "rc" netlist every finger reaches its own node of the metal mesh.
@@ -297,3 +319,101 @@ for them.
        netlist and requires them back within 1%, and the stand-in's merged
        and unmerged runs agree within 0.01 points at every corner. The
        stage's own merged netlist is not built; listed in signoff/pending
+
+4 Findings of the stage review
+==============================
+
+The amended plan (the merged-finger netlist as the main route, the block's
+size chosen again with the layout's resistance, and the stage in four units)
+was reviewed once more by one reviewer who read the requirements, the
+architecture, the sign-off manual and the measured reports, and who ran short
+probes. The findings and their status are given in the table below. A finding
+is marked covered only where its test or run has been done in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 26 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - Once the bridge's layout is named, every row runs on Magic's rc
+       extraction of the whole stage. At the stand-in's cost the run list
+       needs about 76 CPU-minutes for the switches alone and about 100 with
+       the fault reruns, against about 70.
+     - serious
+     - The stage's merged netlist is built in the same unit as the top
+       layout.
+     - The whole .ci/run on a clean clone on two cores, timed, in that unit.
+     - Not covered. The top layout and the stage's merged netlist come in
+       unit 3.
+   * - S2
+     - The diffusion and its contacts give 186 mΩ of the pair's 262 mΩ and
+       scale with 1/n, so with one contact column they alone exceed 0.15 Ω
+       below about 125 nfet fingers.
+     - serious
+     - The re-size takes the path row as a constraint and chooses the finger
+       count, the contact columns and the bus strapping together.
+     - The path-resistance deck on the full rc netlist of the re-sized cells
+       and of the stage.
+     - S2_STATUS
+   * - S3
+     - In the simultaneous, 3 ns and glitch cases the leg starts all-off, so
+       no gate turns off, and both gates rising together would print a large
+       positive dead time while about 3.5 A flows through the leg.
+     - serious
+     - dead_time_ns is negative for the time both gates are out of their off
+       bands, the overlap deck runs unloaded, and a project row holds its
+       peak VDD current to 500 mA.
+     - Measurement tests on synthetic waveforms with both gates rising
+       together, and the overlap deck's cases at every corner and sample.
+     - Not covered. The interlock and the overlap deck come in unit 2.
+   * - S4
+     - The shifter, interlock, switches and decks land in the first two
+       units, but their faults were planned for the last.
+     - serious
+     - The halved-finger, bypassed-delay and shrunk pull-down faults enter
+       with the schematic benches, the gate-strap via fault with the layout,
+       and all four are rerun on the merged netlist at closure.
+     - signoff's faults check in each of those units, each patched copy run
+       at the three corners first.
+     - Not covered. The three schematic faults fail rows of the drive and
+       overlap decks, which come in unit 2.
+   * - S5
+     - Gate delays of 10 ns to 20 ns gave load power 2% to 4% high and
+       efficiency 0.04 to 0.11 points low while the settle test passed,
+       because the preload was timed to PHA.
+     - minor
+     - The drive deck shifts the preload by the measured PHA-to-gate delay,
+       and the run from rest is compared once at every corner.
+     - The from-rest comparison at the three corners.
+     - Not covered. The drive deck comes in unit 2. The interface adds
+       0.8 ns to 3.5 ns of delay (interface datasheet).
+   * - S6
+     - At the gate label the driver's output stage sits in parallel with the
+       switch, so an impedance reading gives about 149 Ω with or without the
+       gate resistance.
+     - minor
+     - The switch's gate resistance comes from the cell's own deck, and the
+       driver-to-gate route is measured apart as a DC resistance.
+     - The merged stage netlist's gate and route resistances compared with
+       those decks within 1%.
+     - Not covered. The stage's merged netlist comes in unit 3; the switch
+       cells' gate resistance is already measured by their own deck.
+   * - S7
+     - A shifter sized to reproduce R2 did not overwrite a stale state at
+       1.0 V at ss and −40 °C, and CI's corners never reach ss at −40 °C.
+     - minor
+     - The release must lie above every shifter's overwrite voltage in the
+       same run, held as a row at each corner at −40 °C and 125 °C as well.
+     - The interface bench's overwrite-against-release row at those
+       temperatures.
+     - Covered on the schematic. The row overwrite_below_release holds at
+       the three corners at −40 °C, 27 °C and 125 °C and over 40 samples,
+       with at least 312 mV (ss_hot at −40 °C), and at the crossings with at
+       least 310 mV (``signoff run signoff/bridge.toml``, ``make
+       crossings``). It is rerun on the extracted interface in unit 4.

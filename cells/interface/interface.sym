@@ -1,0 +1,49 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 100 -60 100 60 {}
+L 4 100 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
+L 4 -120 -40 -100 -40 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=EN dir=in}
+T {EN} -95 -46 0 0 0.2 0.2 {}
+L 4 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=PHA dir=in}
+T {PHA} -95 -26 0 0 0.2 0.2 {}
+L 4 -120 0 -100 0 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=PHB dir=in}
+T {PHB} -95 -6 0 0 0.2 0.2 {}
+L 4 100 -40 120 -40 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=EN_H dir=out}
+T {EN_H} 95 -46 0 1 0.2 0.2 {}
+L 4 100 -20 120 -20 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=ENB_H dir=out}
+T {ENB_H} 95 -26 0 1 0.2 0.2 {}
+L 4 100 0 120 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=PHA_H dir=out}
+T {PHA_H} 95 -6 0 1 0.2 0.2 {}
+L 4 100 20 120 20 {}
+B 5 117.5 17.5 122.5 22.5 {name=PHB_H dir=out}
+T {PHB_H} 95 14 0 1 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=VLOGIC_OK dir=out}
+T {VLOGIC_OK} 95 34 0 1 0.2 0.2 {}
+L 4 -80 -80 -80 -60 {}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=VDD dir=inout}
+T {VDD} -84 -56 3 1 0.2 0.2 {}
+L 4 -60 -80 -60 -60 {}
+B 5 -62.5 -82.5 -57.5 -77.5 {name=VLOGIC dir=inout}
+T {VLOGIC} -64 -56 3 1 0.2 0.2 {}
+L 4 -80 60 -80 80 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=VSS dir=inout}
+T {VSS} -84 56 1 0 0.2 0.2 {}
+T {@symname} -95 -90 0 0 0.3 0.3 {}
+T {@name} -95 -110 0 0 0.2 0.2 {}
+T {interface.sym     symbol of the 1.8-to-5 V interface} -100 -140 0 0 0.2 0.2 {hide=instance}

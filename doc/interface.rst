@@ -1,0 +1,442 @@
+.. ============================================================================
+.. interface.rst     datasheet of the 1.8-to-5 V interface
+.. ============================================================================
+
+======================
+1.8-to-5 V interface
+======================
+
+1 Design
+========
+
+The interface takes the three logic inputs of the stage (EN, PHA and PHB) from
+the 1.8 V domain to the 5 V domain and holds the stage in its EN-low state
+while VLOGIC is absent. Each input passes through an input stage of two
+inverters on VLOGIC, which gives the level shifter its true and complement
+inputs, and then through a cross-coupled level shifter on VDD. A VLOGIC-absent
+detector on VDD gates the shifted EN, so that EN_H stays low and ENB_H high
+until VLOGIC has risen far enough for every shifter to follow its input. Every
+device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), including the
+input inverters on VLOGIC.
+
+The cells are xschem schematics (cells/NAME/NAME.sch) netlisted by ``make``
+into build/spice. Their layouts come with the top layout of the stage, so
+every figure below is from the schematic netlist.
+
+The ports of the interface cell are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Direction
+     - Function
+   * - EN, PHA, PHB
+     - VLOGIC
+     - input
+     - logic inputs of the stage
+   * - EN_H
+     - VDD
+     - output
+     - EN shifted and gated by the detector, low while VLOGIC is absent
+   * - ENB_H
+     - VDD
+     - output
+     - complement of EN_H, for the low-side commands
+   * - PHA_H, PHB_H
+     - VDD
+     - output
+     - PHA and PHB shifted
+   * - VLOGIC_OK
+     - VDD
+     - output
+     - detector output, high when VLOGIC is present
+   * - VDD, VLOGIC, VSS
+     - supply
+     - inout
+     - 5 V supply, logic supply and ground
+
+2 Cells and sizes
+=================
+
+The device sizes are given in the table below, with W and L in um. Every
+device has L = 0.5 um unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Device
+     - Size
+   * - input_stage
+     - two inverters on VLOGIC, IN to OUTB and OUTB to OUT
+     - pfet W = 2, nfet W = 1
+   * - level_shifter
+     - nfet pull-downs, gates at IN and INB
+     - W = 10 in two fingers
+   * - level_shifter
+     - cross-coupled pfets
+     - W = 0.42, L = 2
+   * - level_shifter
+     - output inverters, OUT from the IN side and OUTB from the INB side
+     - pfet W = 2, nfet W = 1
+   * - vlogic_detector
+     - pull-up, 20 pfets in series with their gates at VSS
+     - W = 0.42, L = 20 each
+   * - vlogic_detector
+     - bypass pfet across the top 6 pull-up devices, gate at the first
+       inverter's output
+     - W = 0.42
+   * - vlogic_detector
+     - sense nfet, gate at VLOGIC
+     - W = 0.42, L = 10
+   * - vlogic_detector
+     - first inverter
+     - pfet and nfet W = 0.42, L = 1
+   * - vlogic_detector
+     - two output inverters
+     - pfet W = 2, nfet W = 1
+   * - interface
+     - NAND of the shifted EN and VLOGIC_OK, and the EN_H inverter
+     - NAND W = 2, inverter pfet W = 2 and nfet W = 1
+
+The interface holds 70 devices.
+
+3 Operation
+===========
+
+3.1 Level shifter
+-----------------
+
+The pull-downs see only VLOGIC on their gates, so they are wide, and the
+cross-coupled pfets, which see all of VDD, are narrow and long. The shifter
+draws no static current. Its outputs are buffered by an inverter on each side,
+so the output edges do not depend on the slow rise of the latch node.
+
+3.2 VLOGIC-absent detector
+--------------------------
+
+The sense nfet pulls its drain against the long pfet pull-up. With VLOGIC
+absent the drain sits at VDD, VLOGIC_OK is low and EN_H is held low. The
+detector releases when the sense nfet sinks the pull-up current, and while it
+is forced the bypass pfet shorts 6 of the 20 pull-up devices, so the release
+needs about 20/14 of the current that the return needs. This gives the
+hysteresis. With VLOGIC present the pull-up current flows through the sense
+nfet all the time, and it is the interface's only static current.
+
+The release voltage is set by an nfet pulling against a pfet with its full
+gate drive, which is also what sets the voltage at which a shifter overwrites
+a stale state. The detector's nfet works at a current density several times
+the shifter's, so over process, supply and temperature its release stays
+above every shifter's overwrite voltage by 310 mV or more (section 5).
+
+3.3 Stale states
+----------------
+
+When VLOGIC collapses, the input stages lose their supply, both pull-downs of
+every shifter turn off, and the shifters keep their last states. If EN and PHA
+were high, the shifters still hold them high when VLOGIC returns. EN_H stays
+low until the detector releases, and by then every shifter has followed its
+input, because the release lies above the overwrite voltage.
+
+4 Benches and rows
+==================
+
+Two benches, drawn in xschem (benches/interface/ramp.sch and shifter.sch) and
+netlisted by ``make`` into build/benches, run on the interface cell under
+``signoff run signoff/bridge.toml``. Their tables are read by
+``python -m gainbridge.interface ramp`` and ``shifter``, which print the
+figures.
+
+The ramp bench latches EN and PHA high and PHB low at the corner's VLOGIC,
+lets VLOGIC fall to 0 V in 500 us, sets EN and PHA low and PHB high, and ramps
+VLOGIC back to the corner's value in 500 us. It then drops VLOGIC quickly,
+sets the inputs back, and ramps once more, so every shifter overwrites both
+stored states. It prints the release voltage of each rising ramp, the return
+voltage of the fall, the hysteresis, the VLOGIC at which each shifter leaves
+its stale state (overwrite_v) and the release less that voltage
+(overwrite_margin_mv), the largest departure of EN_H and ENB_H from the EN-low
+state, and the VDD and VLOGIC current with VLOGIC present and the inputs
+static. The departure is read while EN is low, from 1 us after each return of
+the detector until EN is asked low, and from 1 us after the fast drop until
+1 us before the next release, while EN is asked high.
+
+A threshold that a ramp never crosses is printed as the end of that ramp, with
+a note, so that its row fails on the run instead of passing on the other
+values. A shifter that holds no stale state at the start of a ramp leaves
+nothing to measure, and the run fails.
+
+The shifter bench holds VLOGIC at the corner's value, toggles EN, PHA and PHB
+with 0.5 ns edges, and loads each output with 20 fF. It prints the delay from
+each input edge to the output edge, both at half their supply, and the 10% to
+90% edge of each output, in ns and as a share of the on-time of transducer A
+(D/f = 360.8 ns at the ideal operating point).
+
+The project rows of the interface are given in the table below. Each runs at
+the three corners of the specification, at −40 °C, 27 °C and 125 °C at each
+corner, and over 40 fixed-seed mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - vlogic_release
+     - ramp.release_v
+     - 1.0 V to 1.4 V
+   * - vlogic_hysteresis
+     - ramp.hysteresis_mv
+     - at least 40 mV
+   * - overwrite_below_release
+     - ramp.overwrite_margin_mv
+     - at least 50 mV
+   * - forced_state
+     - ramp.departure_v
+     - at most 0.5 V
+   * - detector_bias
+     - ramp.bias_ua
+     - at most 0.5 uA
+   * - shifter_edge
+     - shifter.edge_pct
+     - at most 2% of the on-time
+
+5 Figures
+=========
+
+The figures of the ramp bench are given in the table below. Each is from
+``signoff run signoff/bridge.toml`` (the spec check of ``make``) and was
+tabulated by ``python -m gainbridge.interface report``. The corner's name
+gives its process and supplies (tt at 5.0 V and 1.8 V, ss_hot at 4.5 V and
+1.62 V, ff_cold at 5.5 V and 1.98 V), and the temperature follows it. A range
+covers the two rising ramps, or the 40 samples. Every row of section 4 is met
+on the schematic at every corner, temperature and sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Release (V)
+     - Return (V)
+     - Hysteresis (mV)
+     - Highest overwrite (V)
+     - Least margin (mV)
+     - Bias (uA)
+   * - tt, −40 °C
+     - 1.264
+     - 1.191
+     - 73
+     - 0.892
+     - 372
+     - 0.262
+   * - tt, 27 °C
+     - 1.191
+     - 1.112
+     - 79
+     - 0.789
+     - 402
+     - 0.203
+   * - tt, 125 °C
+     - 1.087 to 1.088
+     - 1.001
+     - 87
+     - 0.626
+     - 461
+     - 0.173
+   * - ss_hot, −40 °C
+     - 1.258
+     - 1.189
+     - 69
+     - 0.946
+     - 312
+     - 0.185
+   * - ss_hot, 27 °C
+     - 1.182 to 1.183
+     - 1.106
+     - 76
+     - 0.844
+     - 338
+     - 0.144
+   * - ss_hot, 125 °C
+     - 1.073
+     - 0.988
+     - 85
+     - 0.684
+     - 389
+     - 0.118
+   * - ff_cold, −40 °C
+     - 1.266 to 1.267
+     - 1.188
+     - 78
+     - 0.835
+     - 431
+     - 0.355
+   * - ff_cold, 27 °C
+     - 1.198
+     - 1.114
+     - 84
+     - 0.729
+     - 469
+     - 0.275
+   * - ff_cold, 125 °C
+     - 1.099
+     - 1.009
+     - 90
+     - 0.565
+     - 534
+     - 0.253
+   * - tt, 40 samples
+     - 1.186 to 1.201
+     - 1.105 to 1.121
+     - 78 to 81
+     - 0.801
+     - 392
+     - 0.202 to 0.203
+
+The largest departure from the EN-low state is 2.7 mV, at ss_hot and 125 °C,
+and 1.1 mV over the samples. The bias is at most 0.355 uA, at ff_cold and
+−40 °C, and 0.275 uA and 0.253 uA at ff and 5.5 V at 27 °C and 125 °C.
+
+The figures of the shifter bench are given in the next table, from the same
+run. Each range covers the rising and falling edges of EN_H, PHA_H and PHB_H.
+The EN path is the slowest, because it passes the NAND and the EN_H inverter
+after its shifter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Delay (ns)
+     - Edge (ns)
+     - Largest edge (% of on-time)
+   * - tt, −40 °C
+     - 1.08 to 2.19
+     - 0.22 to 0.46
+     - 0.127
+   * - tt, 27 °C
+     - 1.12 to 2.41
+     - 0.25 to 0.56
+     - 0.156
+   * - tt, 125 °C
+     - 1.15 to 2.70
+     - 0.30 to 0.74
+     - 0.204
+   * - ss_hot, −40 °C
+     - 1.71 to 3.13
+     - 0.24 to 0.50
+     - 0.140
+   * - ss_hot, 27 °C
+     - 1.65 to 3.27
+     - 0.27 to 0.64
+     - 0.176
+   * - ss_hot, 125 °C
+     - 1.60 to 3.52
+     - 0.34 to 0.83
+     - 0.229
+   * - ff_cold, −40 °C
+     - 0.81 to 1.71
+     - 0.19 to 0.42
+     - 0.117
+   * - ff_cold, 27 °C
+     - 0.84 to 1.92
+     - 0.23 to 0.51
+     - 0.141
+   * - ff_cold, 125 °C
+     - 0.90 to 2.20
+     - 0.26 to 0.65
+     - 0.181
+   * - tt, 40 samples
+     - 1.08 to 2.46
+     - 0.25 to 0.58
+     - 0.160
+
+6 Crossings
+===========
+
+The crossings that no corner reaches were run once by ``make crossings``
+(``python -m gainbridge.crossings``), which runs both benches and judges every
+interface row without samples. The results are given in the table below, each
+the figure nearest its limit. Every case meets every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Release (V)
+     - Hysteresis (mV)
+     - Least margin (mV)
+     - Bias (uA)
+     - Edge (% of on-time)
+   * - ss, 4.5 V, VLOGIC 1.62 V, −40 °C
+     - 1.258
+     - 69
+     - 312
+     - 0.185
+     - 0.140
+   * - ff, 4.5 V, VLOGIC 1.62 V, 125 °C
+     - 1.005
+     - 78
+     - 434
+     - 0.167
+     - 0.198
+   * - sf, 5.5 V, VLOGIC 1.62 V, −40 °C
+     - 1.223
+     - 78
+     - 310
+     - 0.308
+     - 0.128
+   * - fs, 5.5 V, VLOGIC 1.62 V, −40 °C
+     - 1.387
+     - 77
+     - 393
+     - 0.334
+     - 0.131
+
+The release window is nearly used up at the crossings. The release is 5 mV
+above its floor at ff, 4.5 V and 125 °C, and 13 mV below its ceiling at fs,
+5.5 V and −40 °C, while the 40 samples at tt spread it by 15 mV. A part at one
+of these two crossings with an unfavourable draw of mismatch can therefore
+leave the window. The spread comes from the sense nfet's threshold, which falls
+with temperature, and from the pull-up current, which falls with temperature
+and rises with VDD. Neither crossing is a corner of the specification, where
+the release keeps at least 73 mV from each limit.
+
+The interface holds no resistor or capacitor of the kit, so the crossings of
+passives against transistors give the same figures as the transistor corners
+and were not run apart.
+
+7 Second simulations
+====================
+
+tests/test_interface_second.py, run by ``make test``, checks the figures of
+both benches at tt against a second simulation or ngspice's own measures.
+
+* The release and return voltages are compared with a DC sweep of VLOGIC on
+  the detector alone, with its hysteresis loop opened and the bypass pfet held
+  on (release) or off (return). The sweep gives 1.185 V and 1.116 V, against
+  1.191 V and 1.112 V from the ramp. The test allows 10 mV, and the two
+  thresholds lie about 70 mV apart, so a swapped threshold fails it.
+* The bias is compared with the supply current of the detector alone at the
+  operating point, within 5%.
+* The overwrite voltage of a shifter asked to leave a stale low is compared
+  with a DC sweep of one input stage and shifter started from that state. The
+  sweep flips at 0.738 V and the ramp reads 0.789 V. Near the flip the input
+  stage and the pull-down work in weak inversion and lag the 500 us ramp, so
+  the test allows the ramp to read up to 60 mV above the sweep and 5 mV below
+  it.
+* The delays and edges of PHA_H are compared with ngspice's measures on the
+  same run, within 2%. The rising and falling delays differ by more than a
+  factor of 1.5, so a swapped edge fails.
+
+The measurement code itself is tested on synthetic PWL decks with known values
+in tests/test_interface_measure.py.
+
+8 Not covered yet
+=================
+
+The cells have no layout, so no figure here includes wiring. The interface is
+not yet connected to the gating and drivers of the stage, so the ramp bench
+judges EN_H and ENB_H and not the stage's outputs, and the shifter bench loads
+each output with 20 fF in place of the gating logic. A VDD ramp with VLOGIC
+present was not simulated.

@@ -39,6 +39,8 @@ reports.
 | `python -m gainbridge.operating_point --load A` | class-DE frequency, duty ratio, peak current and load power | doc/operating_point.rst |
 | `python -m gainbridge.ideal_bridge --load A` | switch voltage at turn-on in an ideal-switch transient | doc/operating_point.rst |
 | `python -m gainbridge.sizing --load A` | finger-count optimum and the block's size | doc/sizing.rst |
+| `make crossings` | the interface benches at the process-temperature crossings, judged by the interface rows (about 20 s on 8 cores) | doc/interface.rst |
+| `python -m gainbridge.interface report` | the interface figures of the last sign-off run, as datasheet tables | doc/interface.rst |
 | `make proof` | the sizing proof, an ngspice sweep of finger count on three loads, in build/proof (about a minute on 8 cores) | doc/sizing.rst |
 | `make breakdown` | each layer's share of the switch cells' path resistance | doc/primitives.rst |
 | `make standin` | the stand-in timing at three finger widths (about 50 minutes on 8 cores) | doc/runtime.rst |
@@ -65,6 +67,7 @@ The following tools must be on PATH.
 |---|---|
 | signoff | DRC, LVS, extraction and the specification rows |
 | Magic, Netgen, KLayout | run by signoff for DRC, LVS and extraction |
+| xschem 3.4 | netlists the cells and benches drawn in cells/ and benches/ (xschemrc) |
 | ngspice | benches, the resistance decks and the measurement tests |
 | Python 3.11 (`python3.11`) and GNU make | the package and the flow |
 | rsync | `make lock-refresh` only |
