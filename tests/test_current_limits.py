@@ -8,7 +8,7 @@ import os
 
 import pytest
 
-from gainbridge.checks.limits import LimitsError, read_limits
+from gainbridge.limits import LimitsError, read_limits
 from gainbridge.spice import ROOT
 
 CASES = ROOT / "tests" / "cases" / "current_limits"

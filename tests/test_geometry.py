@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from gainbridge.checks import geometry
-from gainbridge.checks.limits import read_limits
+from gainbridge.limits import read_limits
 from gainbridge.layout import Canvas, tap_ring
 from gainbridge.layout.switch import build, read_params
 from gainbridge.layout.tech import LAYERS, snap, snap_up

@@ -13,7 +13,7 @@ import klayout.db as db
 
 from ..layout.tech import CUTS, DBU, GRID, LABEL_PURPOSE, LAYERS, METALS
 from ..tomlfile import load
-from .limits import LimitsError, read_limits
+from ..limits import LimitsError, read_limits
 from .rings import RingError, is_closed
 
 STACK   = ("li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5")

@@ -28,7 +28,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..checks.limits import LimitsError, read_limits
+from ..limits import LimitsError, read_limits
 from .draw import Canvas, LayoutError
 from .tech import CUTS, DEVICES, GRID, RULES, snap, snap_up
 

@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from ..tomlfile import load
+from .tomlfile import load
 
 METALS   = ("met1", "met2", "met3", "met4", "met5")
 VIAS     = ("mcon", "via1", "via2", "via3", "via4")
