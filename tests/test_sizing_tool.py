@@ -7,7 +7,7 @@ import pytest
 from gainbridge import loads, spice
 from gainbridge.operating_point import Branch
 from gainbridge.sizing import __main__ as tool
-from gainbridge.sizing import conduction, model, second_source
+from gainbridge.sizing import conduction, inputs, model, second_source
 from gainbridge.sizing.extract import read_units
 
 @pytest.fixture(scope="module")
@@ -25,7 +25,7 @@ def test_block_is_the_knee_at_the_sizing_corner(transducer_a):
     assert result.block.fingers < optimum.fingers
     assert result.block.efficiency_pct >= optimum.efficiency_pct - options["knee_points"]
     branch = Branch(*(getattr(loads.resolve("A"), name) for name in ("c0_f", "cs_f", "ls_h", "rs_ohm")))
-    process = tool.processes(read_units(tool.UNITS))[corner]
+    process = inputs.processes(read_units(inputs.UNITS))[corner]
     below = model.losses(branch, process, result.block.fingers - 1,
                          model.pfet_fingers(result.block.fingers - 1, result.ratio), options["settings"])
     assert below.efficiency_pct < optimum.efficiency_pct - options["knee_points"]
@@ -53,7 +53,7 @@ def test_command_line_bad_input_fails(arguments, words, capsys):
 
 def test_garbled_units_fail(tmp_path, capsys):
     garbled = tmp_path / "unit_finger.toml"
-    garbled.write_text(open(tool.UNITS).read().replace("r_unit_ohm       = 44.485", "r_unit_ohm       = \"x\""))
+    garbled.write_text(open(inputs.UNITS).read().replace("r_unit_ohm       = 44.485", "r_unit_ohm       = \"x\""))
     assert tool.main(["--load", "A", "--units", str(garbled)]) == 2
     assert "not a number" in capsys.readouterr().err
 
@@ -62,7 +62,7 @@ def test_garbled_units_fail(tmp_path, capsys):
 
 def test_conduction_loss_against_the_kit_device_bridge(tmp_path):
     corner = spice.read_corners("signoff/bridge.limits.toml")["tt"]
-    found = second_source.conduction_loss("A", corner, 25, tmp_path / "run")
+    found = conduction.compare("A", corner, 25, tmp_path / "run")
     assert found.pfet_fingers == 45
     assert abs(found.error_pct) < 10
 
@@ -71,7 +71,7 @@ def test_on_resistance_figures_must_be_printed(tmp_path, monkeypatch):
     monkeypatch.setattr(second_source.spice, "run", lambda *arguments, **options: spice.Run(tmp_path, {"nfet_ron_ohm": 1.8}))
     corner = spice.read_corners("signoff/bridge.limits.toml")["tt"]
     with pytest.raises(spice.SpiceError, match="pfet_ron_ohm"):
-        second_source.on_resistance(corner, read_units(tool.UNITS), tmp_path)
+        second_source.on_resistance(corner, read_units(inputs.UNITS), tmp_path)
 
 
 def test_conduction_figures_must_all_be_printed():

@@ -13,7 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from gainbridge.sizing.__main__ import SETTINGS, UNITS, sizing  # noqa: E402
+from gainbridge.sizing.__main__ import sizing  # noqa: E402
+from gainbridge.sizing.inputs import SETTINGS, UNITS  # noqa: E402
 
 STYLES = {"tt": "-", "ss_hot": "--"}
 

@@ -6,33 +6,10 @@ import argparse
 import sys
 
 from .. import loads
-from ..operating_point import Branch, NoSolution
-from .extract import ExtractError, read_units
-from .model import Device, Process, SizingError, losses, pfet_fingers, read_settings, size
-
-UNITS = "cells/switches/unit_finger.toml"
-SETTINGS = "cells/switches/sizing.toml"
-
-
-def processes(units):
-    """Model inputs of every corner of a unit-finger table."""
-    found = {}
-    for name, corner in units.items():
-        devices = [Device(unit.r_unit_ohm, unit.cg_f, unit.cd_f) for unit in (corner.nfet, corner.pfet)]
-        found[name] = Process(name, corner.nfet.vdd, *devices)
-    return found
-
-
-def setup(units_path=UNITS, settings_path=SETTINGS):
-    """Settings, the corners' model inputs and the pfet ratio the tool uses."""
-    options = read_settings(settings_path)
-    units = read_units(units_path, sorted({*options["corners"], options["ratio_corner"]}))
-    ratio = getattr(units[options["ratio_corner"]], f"ratio_{options['ratio']}")
-    return options, processes(units), ratio
-
-
-def branch_of(load):
-    return Branch(load.c0_f, load.cs_f, load.ls_h, load.rs_ohm)
+from ..operating_point import NoSolution
+from .extract import ExtractError
+from .inputs import SETTINGS, UNITS, branch_of, setup
+from .model import SizingError, losses, pfet_fingers, size
 
 
 def sizing(load_name, units_path=UNITS, settings_path=SETTINGS, branch=None):

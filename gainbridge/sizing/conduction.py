@@ -8,10 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
+from .. import loads, spice
 from . import extract
 from ..ideal_bridge import FROM_REST_S, load_lines
 from ..layout.mos import MosArray
+from .inputs import LIMITS, PARAMS, SETTINGS, UNITS, branch_of, geometry_of, setup
 from .model import losses, pfet_fingers
 
 DECK = spice.ROOT / "benches/sizing/conduction.sp"
@@ -37,12 +38,6 @@ def device_lines(prefix, device, width_um, fingers, length_um):
     ad, as_, pd, ps = (sum(finger[index] for finger in junctions) for index in range(4))
     return (f".param {prefix}_w={width_um * fingers:g} {prefix}_l={length_um:g} {prefix}_nf={fingers} "
             f"{prefix}_ad={ad:g} {prefix}_as={as_:g} {prefix}_pd={pd:g} {prefix}_ps={ps:g}")
-
-
-def geometry_of(params="cells/switches/params.toml"):
-    """(device, finger width, length) of the nfet and the pfet of the switch cells."""
-    kinds = extract.read_fingers(params)
-    return tuple((kinds[kind].device, kinds[kind].width_um, kinds[kind].length_um) for kind in ("nfet", "pfet"))
 
 
 def simulated_loss(currents, r_nfet_ohm, r_pfet_ohm):
@@ -72,11 +67,17 @@ def run(load, branch, process, corner, fingers, ratio, settings, geometry, folde
                       dict(result.figures))
 
 
+def compare(load_name, corner, fingers, folder, units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
+    """Model conduction loss against the kit-device bridge at one finger count on a tabled load."""
+    options, found, ratio = setup(units_path, settings_path)
+    load = loads.resolve(load_name)
+    return run(load, branch_of(load), found[corner.name], corner, fingers, ratio, options["settings"],
+               geometry_of(params), folder)
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):
-    from .second_source import conduction_loss
-
     parser = argparse.ArgumentParser(prog="python -m gainbridge.sizing.conduction",
                                      description="Average and RMS current of each switch of the kit-device bridge.")
     parser.add_argument("--load", default="A")
@@ -87,11 +88,11 @@ def main(argv=None):
     if arguments.fingers < 1:
         parser.error("--fingers must be at least 1")
     try:
-        corners = spice.read_corners("signoff/bridge.limits.toml")
+        corners = spice.read_corners(LIMITS)
         if arguments.corner not in corners:
-            raise spice.SpiceError(f"no corner {arguments.corner} in signoff/bridge.limits.toml")
-        found = conduction_loss(arguments.load, corners[arguments.corner], arguments.fingers, Path(arguments.folder))
-    except (spice.SpiceError, extract.ExtractError) as problem:
+            raise spice.SpiceError(f"no corner {arguments.corner} in {LIMITS}")
+        found = compare(arguments.load, corners[arguments.corner], arguments.fingers, Path(arguments.folder))
+    except (spice.SpiceError, extract.ExtractError, loads.LoadError) as problem:
         print(f"conduction: {problem}", file=sys.stderr)
         return 2
     for name in SWITCHES:

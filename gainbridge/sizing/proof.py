@@ -15,13 +15,10 @@ from ..ideal_bridge import FIGURES as TURN_ON_FIGURES
 from ..layout.mos import MosArray
 from ..operating_point import Branch, NoSolution, positive
 from . import extract
-from .conduction import geometry_of
-from .__main__ import SETTINGS, UNITS, branch_of, setup
+from .inputs import LIMITS, PARAMS, SETTINGS, UNITS, branch_of, geometry_of, setup
 from .model import SizingError, losses, pfet_fingers, size
 
 DECK = spice.ROOT / "benches/sizing/sweep.sp"
-LIMITS = "signoff/bridge.limits.toml"
-PARAMS = "cells/switches/params.toml"
 GAP_PT = 1.0
 NEIGHBOUR_PT = 0.1
 TURN_ON_LIMIT_V = 1.0

@@ -9,12 +9,10 @@ from pathlib import Path
 
 from .. import loads, spice
 from . import conduction, extract
-from .__main__ import SETTINGS, UNITS, branch_of, setup
+from .inputs import LIMITS, PARAMS, UNITS
 
 RON_DECK = spice.ROOT / "benches/sizing/ron_array.sp"
 RON_FINGERS = 25
-LIMITS = "signoff/bridge.limits.toml"
-PARAMS = "cells/switches/params.toml"
 
 
 def on_resistance(corner, units, folder, params=PARAMS):
@@ -28,14 +26,6 @@ def on_resistance(corner, units, folder, params=PARAMS):
             raise spice.SpiceError(f"the on-resistance run in {folder} printed no {kind}_ron_ohm")
         found[kind] = (figures[f"{kind}_ron_ohm"], getattr(units[corner.name], kind).r_unit_ohm / RON_FINGERS)
     return found
-
-
-def conduction_loss(load_name, corner, fingers, folder, units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
-    """Model conduction loss against the kit-device bridge at one finger count."""
-    options, found, ratio = setup(units_path, settings_path)
-    load = loads.resolve(load_name)
-    return conduction.run(load, branch_of(load), found[corner.name], corner, fingers, ratio,
-                          options["settings"], conduction.geometry_of(params), folder)
 
 
 def main(argv=None):
@@ -59,7 +49,7 @@ def main(argv=None):
         with ProcessPoolExecutor() as pool:
             resistances = {name: pool.submit(on_resistance, corners[name], units, folder / f"ron_{name}")
                            for name in arguments.corners}
-            losses = {(name, count): pool.submit(conduction_loss, arguments.load, corners[name], count,
+            losses = {(name, count): pool.submit(conduction.compare, arguments.load, corners[name], count,
                                                  folder / f"conduction_{name}_{count}")
                       for name in arguments.corners for count in arguments.fingers}
             resistances = {key: future.result() for key, future in resistances.items()}
