@@ -2,6 +2,7 @@
 # test_mos.py     multi-finger MOS array generator
 # ============================================================================
 
+import klayout.db as db
 import pytest
 
 from gainbridge.checks.geometry import Cell, Net, check_cell
@@ -41,6 +42,38 @@ def test_blocks_stay_within_tap_reach():
     assert sum(array.blocks()) == 125
     assert max(array.blocks()) <= array.block_fingers
     assert max(array.blocks()) - min(array.blocks()) <= 1
+
+
+# ---------------------------------------------------------------- contact columns
+
+@pytest.mark.parametrize("columns, stripe, pitch", [(1, 0.34, 0.84), (2, 0.68, 1.18)])
+def test_contact_columns_set_the_stripe(tmp_path, layer, columns, stripe, pitch):
+    array = MosArray("nfet_g5v0d10v5", 5.0, 4, block_fingers=21, contact_columns=columns)
+    assert (array.stripe, array.pitch) == (stripe, pitch)
+    path = draw(tmp_path, array)
+
+    # the middle stripe's licon cuts, read from the GDS
+    middle = array.stripes()[2][0]
+    box = db.Box(round(1000 * middle), 0, round(1000 * (middle + stripe)), 5000)
+    cuts = layer(path, "licon") & db.Region(box)
+    assert cuts.count() == array.contacts_per_stripe() == columns * 14
+    mcon = layer(path, "mcon") & db.Region(box)
+    assert len({shape.bbox().left for shape in mcon.each()}) == columns
+
+
+def test_widest_block_by_hand():
+    # (2 (14 - 0.4 - 0.3) - stripe) / pitch: 26.26 / 0.84 = 31.3 and 25.92 / 1.18 = 21.97
+    assert MosArray("nfet_g5v0d10v5", 40.0, 8).widest_block() == 31
+    assert MosArray("nfet_g5v0d10v5", 40.0, 8, contact_columns=2).widest_block() == 21
+    MosArray("nfet_g5v0d10v5", 40.0, 44, contact_columns=2, block_fingers=21).check()
+    with pytest.raises(LayoutError, match="from a tap contact"):
+        MosArray("nfet_g5v0d10v5", 40.0, 44, contact_columns=2, block_fingers=22).check()
+
+
+@pytest.mark.parametrize("columns", [0, 3, True, "2"])
+def test_contact_columns_other_than_one_or_two_fail(columns):
+    with pytest.raises(LayoutError, match="contact_columns must be one of 1, 2"):
+        MosArray("nfet_g5v0d10v5", 5.0, 4, block_fingers=21, contact_columns=columns).check()
 
 
 def test_straps_alternate_from_source():
@@ -118,6 +151,8 @@ def judged(path, array):
     {"fill": True},
     {"fill": True, "top": "met5", "spread": ("via3", "via4")},
     {"top": "met5", "spread": ("via1", "via2", "via3", "via4")},
+    {"fill": True, "top": "met5", "spread": ("via3", "via4"), "contact_columns": 2, "block_fingers": 21},
+    {"spread": ("via1",), "contact_columns": 2, "block_fingers": 21},
 ])
 def test_sized_array_passes_the_geometry_check(tmp_path, options):
     array = MosArray(*LONG, average_ma=5.0, rms_ma=8.0, **options)
@@ -215,7 +250,9 @@ def test_missing_or_garbled_limits_fail(tmp_path, text, words):
         MosArray(*LONG, average_ma=3.0, rms_ma=5.0, limits=str(path)).check()
 
 
-@pytest.mark.parametrize("options", [{}, {"fill": True, "top": "met5", "spread": ("via3", "via4")}])
+@pytest.mark.parametrize("options", [{}, {"fill": True, "top": "met5", "spread": ("via3", "via4")},
+                                     {"fill": True, "top": "met5", "spread": ("via3", "via4"), "contact_columns": 2,
+                                      "block_fingers": 21}])
 def test_loads_are_the_geometry_checks_figures(tmp_path, options):
     array = MosArray(*LONG, average_ma=5.0, rms_ma=8.0, **options)
     items = {tuple(item.text.split()[2:4]): item.text for item in judged(labelled(tmp_path, array), array)}

@@ -45,11 +45,12 @@ def test_one_edit_moves_both_views(tmp_path):
     assert sum(line.startswith("XM") for line in spice.read_text().splitlines()) == 3
 
 
-@pytest.mark.parametrize("cell, fingers", [("switch_n", 30), ("switch_p", 49)])
-def test_junctions_add_up_to_the_drawn_diffusion(tmp_path, layer, cell, fingers):
+@pytest.mark.parametrize("cell, fingers, columns", [("switch_n", 30, 1), ("switch_p", 49, 1), ("switch_n", 44, 2)])
+def test_junctions_add_up_to_the_drawn_diffusion(tmp_path, layer, cell, fingers, columns):
     # source and drain area is the diffusion that no gate covers, read from the GDS
     code, gds, spice = run(tmp_path, GOOD.replace("fingers = 6", f"fingers = {fingers}")
-                           .replace("fingers = 4", f"fingers = {fingers}"), cell)
+                           .replace("fingers = 4", f"fingers = {fingers}")
+                           .replace("length = 0.5\n", f"length = 0.5\ncontact_columns = {columns}\n"), cell)
     assert code == 0
     diffusion = layer(gds, "diff")
     open_area = (diffusion - layer(gds, "poly")).area() * 1e-6
@@ -68,6 +69,13 @@ def test_currents_reach_the_array(tmp_path):
     assert (arrays["switch_n"].average_ma, arrays["switch_n"].rms_ma) == (0.3, 0.6)
     assert (arrays["switch_p"].average_ma, arrays["switch_p"].rms_ma) == (0.3, 0.5)
     assert arrays["switch_n"].note() is None
+
+
+def test_two_contact_columns_narrow_the_blocks(tmp_path):
+    arrays = read_params_text(tmp_path, GOOD.replace("fingers = 6", "fingers = 44\ncontact_columns = 2"))
+    assert (arrays["switch_n"].contact_columns, arrays["switch_n"].block_fingers) == (2, 21)
+    assert arrays["switch_n"].blocks() == [15, 15, 14]
+    assert (arrays["switch_p"].contact_columns, arrays["switch_p"].block_fingers) == (1, 24)
 
 
 def test_no_current_is_noted_in_both_outputs(tmp_path, capsys):
@@ -101,6 +109,8 @@ def test_drain_and_source_ports_are_on_met5(tmp_path, layer):
     (GOOD.replace("length = 0.5\naverage_ma", "average_ma", 1), "missing keys length"),
     (GOOD.replace("fingers = 6", "fingers = 6\nfinger = 6"), "unknown keys finger"),
     (GOOD.split("[switch_p]")[0], r"no \[switch_p\] table"),
+    (GOOD.replace("fingers = 6", "fingers = 6\ncontact_columns = 3"), r"\[switch_n\] in .*contact_columns must be one of"),
+    (GOOD.replace("fingers = 6", "fingers = 6\ncontact_columns = 2.0"), "contact_columns in .* must be int"),
 ])
 def test_bad_input_fails_and_writes_nothing(tmp_path, capsys, text, words):
     code, gds, spice = run(tmp_path, text)

@@ -9,6 +9,10 @@
 # outer tap columns are the enclosing ring, which the caller draws around
 # core() with tap_ring().
 #
+# Each stripe holds one or two columns of diffusion contacts. The second
+# column halves the contact resistance, which dominates a wide switch's added
+# path resistance, at the cost of a wider stripe and twice its junction area.
+#
 # Stack: li and met1 along every stripe; met2 straps across the fingers,
 # alternating source and drain; met3 columns alternating source and drain;
 # met4 source bus over the lower half and drain bus over the upper half, and
@@ -37,9 +41,11 @@ LIMITS = Path(__file__).resolve().parents[2] / "cells" / "current_limits.toml"
 # ---------------------------------------------------------------- fixed geometry
 
 GATE_TO_LICON = 0.085                                  # licon.11 plus room for li
-STRIPE        = RULES["licon.1"] + 2 * GATE_TO_LICON   # source or drain stripe width
+STRIPE        = RULES["licon.1"] + 2 * GATE_TO_LICON   # source or drain stripe width, one contact column
 LI_STRIPE     = 0.29
 M1_STRIPE     = 0.40
+CONTACT_PITCH = RULES["licon.1"] + RULES["licon.2"]    # each further column widens the stripe by this
+CONTACT_COLUMNS = (1, 2)
 STRIPE_END    = 0.05                                   # li and met1 stripe ends inside the diffusion
 CONTACT_END   = 0.15                                   # licon and mcon rows inside the diffusion (li.5)
 TAP_WIDTH     = 0.60                                   # tap columns and ring
@@ -146,6 +152,7 @@ class MosArray:
     top: str = "met4"            # met5 adds a bus over each met4 bus
     bus_reach: float = 0.0       # filled buses reach this far past the finger ends
     spread: tuple = ()           # via layers drawn a grid step above their least spacing
+    contact_columns: int = 1     # licon, mcon and via1 columns along each stripe
     limits: str = str(LIMITS)
 
     # ------------------------------------------------------------ checks
@@ -165,7 +172,10 @@ class MosArray:
                 raise LayoutError(f"{name} {value} um is off the {GRID} um grid")
         if not isinstance(self.block_fingers, int) or self.block_fingers < 1:
             raise LayoutError(f"block_fingers must be at least 1, not {self.block_fingers!r}")
-        reach = (self.block_fingers * self.pitch + STRIPE) / 2 + TAP_GAP + TAP_WIDTH / 2
+        if isinstance(self.contact_columns, bool) or self.contact_columns not in CONTACT_COLUMNS:
+            raise LayoutError(f"contact_columns must be one of {', '.join(map(str, CONTACT_COLUMNS))}, "
+                              f"not {self.contact_columns!r}")
+        reach = (self.block_fingers * self.pitch + self.stripe) / 2 + TAP_GAP + TAP_WIDTH / 2
         if reach > TAP_REACH:
             raise LayoutError(f"blocks of {self.block_fingers} fingers leave diffusion {reach:.2f} um from a tap contact, "
                               f"over the {TAP_REACH} um allowed here (LU.2, LU.3)")
@@ -223,8 +233,35 @@ class MosArray:
         return DEVICES[self.device]["model"]
 
     @property
+    def stripe(self):
+        """Source or drain stripe width."""
+        return snap(STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+
+    @property
+    def li_stripe(self):
+        return snap(LI_STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+
+    @property
+    def m1_stripe(self):
+        return snap(M1_STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+
+    @property
     def pitch(self):
-        return snap(self.length + STRIPE)
+        return snap(self.length + self.stripe)
+
+    def widest_block(self):
+        """Most fingers a block can hold with its diffusion within reach of a tap contact (LU.2, LU.3)."""
+        room = 2 * (TAP_REACH - TAP_GAP - TAP_WIDTH / 2) - self.stripe
+        return max(1, int(math.floor(room / self.pitch + 1e-9)))
+
+    def contacts_per_stripe(self):
+        """Diffusion contacts along one source or drain stripe."""
+        return self.contact_columns * fit("licon", self.finger_width - 2 * CONTACT_END)
+
+    def row(self, cut):
+        """Width of the cut columns of a stripe, licon, mcon or via1."""
+        size, space = CUTS[cut]["size"], self.space(cut) if cut == "via1" else CUTS[cut]["space"]
+        return snap(self.contact_columns * size + (self.contact_columns - 1) * space)
 
     def blocks(self):
         count = math.ceil(self.fingers / self.block_fingers)
@@ -236,13 +273,13 @@ class MosArray:
         x, origins = TAP_GAP, []
         for size in self.blocks():
             origins.append(x)
-            x += size * self.pitch + STRIPE + TAP_GAP + TAP_WIDTH + TAP_GAP
+            x += size * self.pitch + self.stripe + TAP_GAP + TAP_WIDTH + TAP_GAP
         return origins
 
     def core(self):
         """The box that the enclosing tap ring surrounds."""
         sizes, origins = self.blocks(), self.block_origins()
-        right = origins[-1] + sizes[-1] * self.pitch + STRIPE + TAP_GAP
+        right = origins[-1] + sizes[-1] * self.pitch + self.stripe + TAP_GAP
         return db.DBox(0, -RING_GAP, snap(right), snap(self.finger_width + RING_GAP))
 
     def stripes(self):
@@ -265,8 +302,8 @@ class MosArray:
                 for stripe in (index, index + 1):
                     net = "S" if stripe % 2 == 0 else "D"
                     shared = 0 < stripe < size
-                    area = STRIPE * self.finger_width / (2 if shared else 1)
-                    perimeter = (self.finger_width + STRIPE) * (1 if shared else 2)
+                    area = self.stripe * self.finger_width / (2 if shared else 1)
+                    perimeter = (self.finger_width + self.stripe) * (1 if shared else 2)
                     sides[net] = (round(area, 6), round(perimeter, 6))
                 found.append((sides["D"][0], sides["S"][0], sides["D"][1], sides["S"][1]))
         return found
@@ -274,7 +311,7 @@ class MosArray:
     def span(self):
         """Left and right edge of the met1 stripes, which the straps, columns and buses cover."""
         stripes = self.stripes()
-        return stripes[0][0] + (STRIPE - M1_STRIPE) / 2, stripes[-1][0] + (STRIPE + M1_STRIPE) / 2
+        return stripes[0][0] + (self.stripe - self.m1_stripe) / 2, stripes[-1][0] + (self.stripe + self.m1_stripe) / 2
 
     def straps(self, sizes=None):
         """(bottom, top, net) of the met2 straps over the diffusion, alternating from the source."""
@@ -429,11 +466,12 @@ class MosArray:
             def cuts(layer, length):
                 return fit(layer, length, self.space(layer))
 
-            via("mcon", stripes, cuts("mcon", RULES["ct.1"]) * cuts("mcon", width - 2 * CONTACT_END))
+            via("mcon", stripes, cuts("mcon", self.row("mcon")) * cuts("mcon", width - 2 * CONTACT_END))
             each = via("via1", stripes * len(net_straps),
-                       min(cuts("via1", min(top, width - STRIPE_END) - max(bottom, STRIPE_END) - 2 * VIA_ROOM)
-                           for bottom, top in net_straps))
-            metal("met1", stripes, M1_STRIPE, len(net_straps) * each)
+                       cuts("via1", self.row("via1"))
+                       * min(cuts("via1", min(top, width - STRIPE_END) - max(bottom, STRIPE_END) - 2 * VIA_ROOM)
+                             for bottom, top in net_straps))
+            metal("met1", stripes, self.m1_stripe, len(net_straps) * each)
             each = via("via2", len(net_straps) * len(net_columns),
                        min(cuts("via2", x1 - x0 - 2 * VIA_ROOM) for x0, x1 in net_columns)
                        * min(cuts("via2", top - bottom - 2 * VIA_ROOM) for bottom, top in net_straps))
@@ -463,10 +501,10 @@ class MosArray:
 
         # diffusion, implant and poly of each block
         for size, x in zip(self.blocks(), self.block_origins()):
-            right = x + size * self.pitch + STRIPE
+            right = x + size * self.pitch + self.stripe
             canvas.box("diff", x, 0, right, width)
             canvas.box(implant, x - enclosure, -enclosure, right + enclosure, width + enclosure)
-            first_gate = x + STRIPE
+            first_gate = x + self.stripe
             last_gate = first_gate + (size - 1) * self.pitch + self.length
             for index in range(size):
                 gate = first_gate + index * self.pitch
@@ -476,29 +514,30 @@ class MosArray:
 
         # tap columns between blocks
         for size, x in list(zip(self.blocks(), self.block_origins()))[:-1]:
-            left = x + size * self.pitch + STRIPE + TAP_GAP
+            left = x + size * self.pitch + self.stripe + TAP_GAP
             self._tap_column(canvas, left, core, tap_implant)
 
         # stripes: licon, li, mcon, met1
-        licon_half = RULES["licon.1"] / 2
+        licon_half, mcon_half = self.row("licon") / 2, self.row("mcon") / 2
+        li_half, m1_half = self.li_stripe / 2, self.m1_stripe / 2
         for x, _net in self.stripes():
-            middle = x + STRIPE / 2
+            middle = x + self.stripe / 2
             canvas.cuts("licon", middle - licon_half, CONTACT_END, middle + licon_half, width - CONTACT_END)
-            canvas.box("li", middle - LI_STRIPE / 2, STRIPE_END, middle + LI_STRIPE / 2, width - STRIPE_END)
-            canvas.cuts("mcon", middle - licon_half, CONTACT_END, middle + licon_half, width - CONTACT_END)
-            canvas.box("met1", middle - M1_STRIPE / 2, STRIPE_END, middle + M1_STRIPE / 2, width - STRIPE_END)
+            canvas.box("li", middle - li_half, STRIPE_END, middle + li_half, width - STRIPE_END)
+            canvas.cuts("mcon", middle - mcon_half, CONTACT_END, middle + mcon_half, width - CONTACT_END)
+            canvas.box("met1", middle - m1_half, STRIPE_END, middle + m1_half, width - STRIPE_END)
 
         # met2 straps and via1 into the stripes of the strap's net
         sizes = self.sizes()
         stripes = self.stripes()
         straps, columns = self.straps(sizes), self.columns(sizes)
         left, right = (snap(edge) for edge in self.span())
-        via_half = RULES["via.1a"] / 2 + RULES["via.4a"]
+        via_half = self.row("via1") / 2 + RULES["via.4a"]
         for bottom, top, net in straps:
             canvas.box("met2", left, bottom, right, top)
             for x, stripe_net in stripes:
                 if stripe_net == net:
-                    middle = x + STRIPE / 2
+                    middle = x + self.stripe / 2
                     low = max(bottom, STRIPE_END) + VIA_ROOM
                     high = min(top, width - STRIPE_END) - VIA_ROOM
                     canvas.cuts("via1", middle - via_half, low, middle + via_half, high, self.space("via1"))

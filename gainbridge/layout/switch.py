@@ -17,7 +17,7 @@ CELLS = {
     "switch_p": {"polarity": "p", "ports": ["D", "G", "S", "VDD"]},
 }
 KEYS = {"device": str, "finger_width": float, "fingers": int, "length": float}
-OPTIONAL = {"average_ma": float, "rms_ma": float}
+OPTIONAL = {"average_ma": float, "rms_ma": float, "contact_columns": int}
 
 
 # ---------------------------------------------------------------- parameters
@@ -28,24 +28,31 @@ def read_params(path):
     arrays = {}
     for cell in CELLS:
         entry = entry_values(path, cell, table.get(cell), KEYS, OPTIONAL)
-        currents = {key: entry[key] for key in OPTIONAL if key in entry}
-
-        # The switches fill their finger with metal and add met5, because
-        # their path resistance counts; the currents only have to fit. Their
-        # bus-wide via3 and via4 arrays are spread a grid step apart, because
-        # Magic reads a denser array as one contact joined at its centre and
-        # so overstates the resistance of the buses.
-        array = MosArray(entry["device"], entry["finger_width"], entry["fingers"], entry["length"],
-                         fill=True, top="met5", spread=("via3", "via4"), **currents)
-        want = CELLS[cell]["polarity"]
+        options = {key: entry[key] for key in OPTIONAL if key in entry}
         try:
+            array = switch_array(entry["device"], entry["finger_width"], entry["fingers"], entry["length"], **options)
             array.check()
         except LayoutError as problem:
             raise LayoutError(f"[{cell}] in {path}: {problem}") from None
+        want = CELLS[cell]["polarity"]
         if array.kind != want:
             raise LayoutError(f"[{cell}] in {path} names {array.device}, which is not an {want}fet")
         arrays[cell] = array
     return arrays
+
+
+def switch_array(device, finger_width, fingers, length, contact_columns=1, **currents):
+    """The MosArray of a switch cell, as its layout draws it.
+
+    The switches fill their finger with metal and add met5, because their
+    path resistance counts; the currents only have to fit. Their bus-wide
+    via3 and via4 arrays are spread a grid step apart, because Magic reads a
+    denser array as one contact joined at its centre and so overstates the
+    resistance of the buses. Blocks hold 24 fingers, or fewer where wider
+    stripes would leave diffusion out of a tap's reach."""
+    array = MosArray(device, finger_width, fingers, length, fill=True, top="met5", spread=("via3", "via4"),
+                     contact_columns=contact_columns, **currents)
+    return replace(array, block_fingers=min(array.block_fingers, array.widest_block()))
 
 
 # ---------------------------------------------------------------- layout
