@@ -131,7 +131,7 @@ def test_resistance_needs_the_finger_on(vg, passes):
 
 def unit(r_unit_ohm, cg_f, width_um=40.0):
     return extract.Unit(5.0, 27.0, width_um, 0.5, 0.9, 2e-4, 0.4, 0.01, 1.0, 1.6e-4, 0.3, 0.01, 10.0,
-                        cg_f, cg_f, 16e-15, r_unit_ohm)
+                        cg_f, cg_f, 16e-15, 30e-15, r_unit_ohm)
 
 
 @pytest.mark.parametrize("first, second", [((50.0, 60e-15), (150.0, 55e-15)), ((150.0, 55e-15), (50.0, 60e-15))])
@@ -155,7 +155,8 @@ def test_width_ratios_of_bad_figures_fail(resistance, capacitance):
 
 # ---------------------------------------------------------------- one run
 
-FIGURES = {"gate_tau_s": 6.5e-9, "gate_end_v": 5.0, "gate_charge_c": 3.3e-13, "drain_charge_c": 8e-14}
+FIGURES = {"gate_tau_s": 6.5e-9, "gate_end_v": 5.0, "gate_charge_c": 3.3e-13, "drain_charge_c": 8e-14,
+           "drain_charge_wide_c": 1.5e-13}
 
 
 def test_glue_of_one_run():
@@ -166,13 +167,15 @@ def test_glue_of_one_run():
     result = extract.analyse(finger, corner, SWEEP, weak_to_strong(0.2), current, FIGURES)
     assert result.vt == pytest.approx(vt, abs=1e-3)
     assert result.kprime == pytest.approx(200e-6, rel=0.01)
-    assert (result.cg_tau_f, result.cg_f, result.cd_f) == pytest.approx((65e-15, 66e-15, 16e-15))
+    assert (result.cg_tau_f, result.cg_f, result.cd_f, result.cd_wide_f) == pytest.approx((65e-15, 66e-15, 16e-15, 30e-15))
     assert result.r_unit_ohm == pytest.approx((1 + 0.4 * (5 - vt) + 0.01 * (5 - vt) ** 2) / (200e-6 * 80 * (5 - vt)), rel=0.01)
 
 
 @pytest.mark.parametrize("change, words", [
     ({"gate_charge_c": None}, "no gate_charge_c"),
     ({"drain_charge_c": 0.0}, "must be positive"),
+    ({"drain_charge_wide_c": None}, "no drain_charge_wide_c"),
+    ({"drain_charge_wide_c": -1e-15}, "must be positive"),
     ({"gate_tau_s": -1e-9}, "must be positive"),
     ({"gate_end_v": 4.994}, "not settled"),
 ])
@@ -255,6 +258,9 @@ def test_fingers_of_the_parameter_file():
     assert (fingers["nfet"].width_um, fingers["nfet"].length_um) == (40.0, 0.5)
     assert fingers["pfet"].param_line("pfet") == \
         ".param pfet_w=40 pfet_l=0.5 pfet_ad=6.8 pfet_as=6.8 pfet_pd=40.34 pfet_ps=40.34"
+
+    # two contact columns widen the stripe from 0.34 um to 0.68 um
+    assert fingers["pfet"].wide_line() == ".param wide_ad=13.6 wide_as=13.6 wide_pd=40.68 wide_ps=40.68"
 
 
 @pytest.mark.parametrize("name, words", [

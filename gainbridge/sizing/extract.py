@@ -8,7 +8,7 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +52,7 @@ class Finger:
     source_area: float
     drain_perimeter: float
     source_perimeter: float
+    wide: tuple = ()      # ad, as, pd and ps with two contact columns per stripe
 
     @property
     def ratio(self):
@@ -61,6 +62,9 @@ class Finger:
         values = {"w": self.width_um, "l": self.length_um, "ad": self.drain_area, "as": self.source_area,
                   "pd": self.drain_perimeter, "ps": self.source_perimeter}
         return ".param " + " ".join(f"{prefix}_{name}={value:g}" for name, value in values.items())
+
+    def wide_line(self):
+        return ".param " + " ".join(f"wide_{name}={value:g}" for name, value in zip(("ad", "as", "pd", "ps"), self.wide))
 
 
 def read_fingers(path):
@@ -83,8 +87,9 @@ def read_fingers(path):
 
         # the middle of three fingers shares both its stripes, as inside a block
         drain_area, source_area, drain_perimeter, source_perimeter = array.junctions()[1]
+        wide = replace(array, contact_columns=2).junctions()[1]
         fingers[kind] = Finger(device, kind, float(array.finger_width), float(array.length),
-                               drain_area, source_area, drain_perimeter, source_perimeter)
+                               drain_area, source_area, drain_perimeter, source_perimeter, wide)
     return fingers
 
 
@@ -243,6 +248,7 @@ class Unit:
     cg_tau_f: float
     cg_f: float
     cd_f: float
+    cd_wide_f: float      # with two contact columns per stripe
     r_unit_ohm: float
 
 
@@ -275,17 +281,18 @@ def read_sweep(path, vdd, step=STEP_V):
 
 
 def charges(figures, vdd, rgate=RGATE_OHM):
-    """C_G by tau, C_G by charge and C_D in farads from the run's printed figures."""
-    wanted = ("gate_tau_s", "gate_end_v", "gate_charge_c", "drain_charge_c")
+    """C_G by tau, C_G by charge, C_D and C_D with two contact columns in farads from the run's printed figures."""
+    wanted = ("gate_tau_s", "gate_end_v", "gate_charge_c", "drain_charge_c", "drain_charge_wide_c")
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise spice.SpiceError(f"the run printed no {', '.join(missing)}")
     if abs(figures["gate_end_v"] - vdd) > SETTLED * vdd:
         raise spice.SpiceError(f"the gate ends at {figures['gate_end_v']:g} V of {vdd:g} V, so it has not settled")
-    for name in ("gate_tau_s", "gate_charge_c", "drain_charge_c"):
+    for name in ("gate_tau_s", "gate_charge_c", "drain_charge_c", "drain_charge_wide_c"):
         if figures[name] <= 0:
             raise spice.SpiceError(f"the run gave {name} = {figures[name]:g}, which must be positive")
-    return figures["gate_tau_s"] / rgate, figures["gate_charge_c"] / vdd, figures["drain_charge_c"] / vdd
+    return (figures["gate_tau_s"] / rgate, figures["gate_charge_c"] / vdd, figures["drain_charge_c"] / vdd,
+            figures["drain_charge_wide_c"] / vdd)
 
 
 def analyse(finger, corner, vgs, low_current, fit_current, figures):
@@ -294,17 +301,17 @@ def analyse(finger, corner, vgs, low_current, fit_current, figures):
     picked = point_picking(vgs, fit_current, vt, finger.ratio, picking_points(vt, corner.vdd))
     x, current = fit_range(vgs, fit_current, vt)
     picked_error = largest_error_pct(x, current, picked.kprime, picked.theta1, picked.theta2, finger.ratio, FIT_VDS)
-    cg_tau, cg, cd = charges(figures, corner.vdd)
+    cg_tau, cg, cd, cd_wide = charges(figures, corner.vdd)
     resistance = unit_resistance(fitted.kprime, fitted.theta1, fitted.theta2, vt, corner.vdd, finger.ratio)
     return Unit(corner.vdd, corner.temp, finger.width_um, finger.length_um, vt,
                 fitted.kprime, fitted.theta1, fitted.theta2, fitted.error_pct,
                 picked.kprime, picked.theta1, picked.theta2, picked_error,
-                cg_tau, cg, cd, resistance)
+                cg_tau, cg, cd, cd_wide, resistance)
 
 
 def measure(finger, corner, folder):
     """Unit figures of one finger at one corner, and the run's CPU seconds."""
-    lines = [finger.param_line(),
+    lines = [finger.param_line(), finger.wide_line(),
              f".param vds_low={thermal_voltage(corner.temp) / 2:.9g} vds_fit={FIT_VDS:g} rgate={RGATE_OHM:g}"]
     result = spice.run(DECKS[finger.device], folder, corner, lines=lines)
     vgs, low_current, fit_current = read_sweep(Path(folder) / "sweep.data", corner.vdd)
@@ -343,7 +350,8 @@ def extract(corners, fingers, folder, workers=None):
 
 UNITS = {"vdd": "V", "temp": "C", "width_um": "um", "length_um": "um", "vt": "V", "kprime": "A/V2",
          "theta1": "1/V", "theta2": "1/V2", "kprime_points": "A/V2", "theta1_points": "1/V",
-         "theta2_points": "1/V2", "cg_tau_f": "F", "cg_f": "F", "cd_f": "F", "r_unit_ohm": "ohm"}
+         "theta2_points": "1/V2", "cg_tau_f": "F", "cg_f": "F", "cd_f": "F", "cd_wide_f": "F",
+         "r_unit_ohm": "ohm"}
 RATIOS = ("ratio_equal_resistance", "ratio_least_loss")
 
 
@@ -370,7 +378,8 @@ def write_units(path, units, command):
              "# " + "=" * 76, "",
              f"# Equation 7.1 is fitted from V_t + {FIT_FROM:g} V to vdd at V_DS = {1000 * FIT_VDS:g} mV. The *_points",
              f"# values are equations 7.2, 7.4 and 7.5 read at V_t + {FIT_FROM:g} V, the middle of that",
-             "# range and vdd. The pfet's voltages are magnitudes from its source.", ""]
+             "# range and vdd. The pfet's voltages are magnitudes from its source. cd_wide_f is",
+             "# the drain charge of the same finger with two contact columns per stripe.", ""]
     for name, corner in units.items():
         lines += table_lines(name, {ratio: getattr(corner, ratio) for ratio in RATIOS}) + [""]
         for kind in ("nfet", "pfet"):
@@ -438,13 +447,14 @@ def main(argv=None):
     write_units(options.out, units, command)
 
     print(f"{'corner':<8} {'device':<6} {'vt':>7} {'kprime':>10} {'theta1':>9} {'theta2':>10} {'fit %':>6} "
-          f"{'cg_tau fF':>9} {'cg fF':>7} {'cd fF':>7} {'r_unit':>8} {'cpu s':>6}")
+          f"{'cg_tau fF':>9} {'cg fF':>7} {'cd fF':>7} {'wide fF':>7} {'r_unit':>8} {'cpu s':>6}")
     for name, corner in units.items():
         for kind in ("nfet", "pfet"):
             unit = getattr(corner, kind)
             print(f"{name:<8} {kind:<6} {unit.vt:7.4f} {unit.kprime:10.4g} {unit.theta1:9.4g} {unit.theta2:10.4g} "
                   f"{unit.fit_error_pct:6.2f} {unit.cg_tau_f * 1e15:9.2f} {unit.cg_f * 1e15:7.2f} "
-                  f"{unit.cd_f * 1e15:7.2f} {unit.r_unit_ohm:8.2f} {seconds[name, kind]:6.1f}")
+                  f"{unit.cd_f * 1e15:7.2f} {unit.cd_wide_f * 1e15:7.2f} {unit.r_unit_ohm:8.2f} "
+                  f"{seconds[name, kind]:6.1f}")
         print(f"{name:<8} W_P/W_N {corner.ratio_equal_resistance:.4f} for equal resistance, "
               f"{corner.ratio_least_loss:.4f} for least loss")
     print(f"wrote {options.out} in {time.monotonic() - started:.1f} s")

@@ -23,6 +23,7 @@ points_error_pct = 13.0
 cg_tau_f         = 65e-15
 cg_f             = 65.5e-15
 cd_f             = 16e-15
+cd_wide_f        = 30e-15
 r_unit_ohm       = 44.5
 
 [tt.pfet]
@@ -42,4 +43,5 @@ points_error_pct = 13.0
 cg_tau_f         = 65e-15
 cg_f             = 65.5e-15
 cd_f             = 16e-15
+cd_wide_f        = 30e-15
 r_unit_ohm       = 126.2
