@@ -78,6 +78,17 @@ def test_two_contact_columns_narrow_the_blocks(tmp_path):
     assert (arrays["switch_p"].contact_columns, arrays["switch_p"].block_fingers) == (1, 24)
 
 
+def test_two_contact_columns_spread_the_stripe_cuts(tmp_path, layer):
+    # Magic joins an array at the least spacing at one point, so two columns stand a grid step apart
+    code, gds, _ = run(tmp_path, GOOD.replace("fingers = 6", "fingers = 6\ncontact_columns = 2"))
+    assert code == 0
+    for cut, space in (("licon", 0.175), ("mcon", 0.195), ("via1", 0.175)):
+        cuts = layer(gds, cut) & layer(gds, "diff")
+        assert cuts.count() == cuts.merged().count()
+        assert cuts.space_check(round(space * 1000)).is_empty(), cut
+        assert not cuts.space_check(round(space * 1000) + 1).is_empty(), cut
+
+
 def test_no_current_is_noted_in_both_outputs(tmp_path, capsys):
     code, _, spice = run(tmp_path, BARE)
     assert code == 0

@@ -44,8 +44,8 @@ GATE_TO_LICON = 0.085                                  # licon.11 plus room for 
 STRIPE        = RULES["licon.1"] + 2 * GATE_TO_LICON   # source or drain stripe width, one contact column
 LI_STRIPE     = 0.29
 M1_STRIPE     = 0.40
-CONTACT_PITCH = RULES["licon.1"] + RULES["licon.2"]    # each further column widens the stripe by this
 CONTACT_COLUMNS = (1, 2)
+SPREAD        = ("licon", "mcon", "via1", "via2", "via3", "via4")
 STRIPE_END    = 0.05                                   # li and met1 stripe ends inside the diffusion
 CONTACT_END   = 0.15                                   # licon and mcon rows inside the diffusion (li.5)
 TAP_WIDTH     = 0.60                                   # tap columns and ring
@@ -151,7 +151,7 @@ class MosArray:
     fill: bool = False           # widest pieces the finger leaves room for
     top: str = "met4"            # met5 adds a bus over each met4 bus
     bus_reach: float = 0.0       # filled buses reach this far past the finger ends
-    spread: tuple = ()           # via layers drawn a grid step above their least spacing
+    spread: tuple = ()           # cut layers drawn a grid step above their least spacing
     contact_columns: int = 1     # licon, mcon and via1 columns along each stripe
     limits: str = str(LIMITS)
 
@@ -206,9 +206,9 @@ class MosArray:
             raise LayoutError(f"bus_reach must be a length of at least 0 um, not {reach!r}")
         if abs(reach / GRID - round(reach / GRID)) > 1e-6:
             raise LayoutError(f"bus_reach {reach} um is off the {GRID} um grid")
-        unknown = sorted(set(self.spread) - {"via1", "via2", "via3", "via4"})
+        unknown = sorted(set(self.spread) - set(SPREAD))
         if not isinstance(self.spread, tuple) or unknown:
-            raise LayoutError(f"spread must be a tuple of via1 to via4, not {self.spread!r}")
+            raise LayoutError(f"spread must be a tuple of {', '.join(SPREAD)}, not {self.spread!r}")
         least = 2 * LEAST_BUS[self.top] + (M5_GAP if self.top == "met5" else M4_GAP)
         if self.finger_width < least - 1e-9:
             raise LayoutError(f"finger width {self.finger_width} um leaves no room for two {self.top} buses; "
@@ -235,15 +235,15 @@ class MosArray:
     @property
     def stripe(self):
         """Source or drain stripe width."""
-        return snap(STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+        return snap(self.row("licon") + 2 * GATE_TO_LICON)
 
     @property
     def li_stripe(self):
-        return snap(LI_STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+        return snap(LI_STRIPE + self.stripe - STRIPE)
 
     @property
     def m1_stripe(self):
-        return snap(M1_STRIPE + (self.contact_columns - 1) * CONTACT_PITCH)
+        return snap(M1_STRIPE + self.stripe - STRIPE)
 
     @property
     def pitch(self):
@@ -256,11 +256,11 @@ class MosArray:
 
     def contacts_per_stripe(self):
         """Diffusion contacts along one source or drain stripe."""
-        return self.contact_columns * fit("licon", self.finger_width - 2 * CONTACT_END)
+        return self.contact_columns * fit("licon", self.finger_width - 2 * CONTACT_END, self.space("licon"))
 
     def row(self, cut):
         """Width of the cut columns of a stripe, licon, mcon or via1."""
-        size, space = CUTS[cut]["size"], self.space(cut) if cut == "via1" else CUTS[cut]["space"]
+        size, space = CUTS[cut]["size"], self.space(cut)
         return snap(self.contact_columns * size + (self.contact_columns - 1) * space)
 
     def blocks(self):
@@ -337,7 +337,7 @@ class MosArray:
         return [(0.0, snap(sizes.bus), "S"), (snap(width - sizes.bus), snap(width), "D")]
 
     def space(self, cut):
-        """Spacing of a via layer's cuts; a spread layer's cuts stand apart as clusters of one."""
+        """Spacing of a cut layer's cuts; a spread layer's cuts stand apart as clusters of one."""
         return CUTS[cut]["space"] + (GRID if cut in self.spread else 0.0)
 
     def _strap_count(self):
@@ -522,9 +522,11 @@ class MosArray:
         li_half, m1_half = self.li_stripe / 2, self.m1_stripe / 2
         for x, _net in self.stripes():
             middle = x + self.stripe / 2
-            canvas.cuts("licon", middle - licon_half, CONTACT_END, middle + licon_half, width - CONTACT_END)
+            canvas.cuts("licon", middle - licon_half, CONTACT_END, middle + licon_half, width - CONTACT_END,
+                        self.space("licon"))
             canvas.box("li", middle - li_half, STRIPE_END, middle + li_half, width - STRIPE_END)
-            canvas.cuts("mcon", middle - mcon_half, CONTACT_END, middle + mcon_half, width - CONTACT_END)
+            canvas.cuts("mcon", middle - mcon_half, CONTACT_END, middle + mcon_half, width - CONTACT_END,
+                        self.space("mcon"))
             canvas.box("met1", middle - m1_half, STRIPE_END, middle + m1_half, width - STRIPE_END)
 
         # met2 straps and via1 into the stripes of the strap's net

@@ -47,10 +47,12 @@ def switch_array(device, finger_width, fingers, length, contact_columns=1, **cur
     The switches fill their finger with metal and add met5, because their
     path resistance counts; the currents only have to fit. Their bus-wide
     via3 and via4 arrays are spread a grid step apart, because Magic reads a
-    denser array as one contact joined at its centre and so overstates the
-    resistance of the buses. Blocks hold 24 fingers, or fewer where wider
-    stripes would leave diffusion out of a tap's reach."""
-    array = MosArray(device, finger_width, fingers, length, fill=True, top="met5", spread=("via3", "via4"),
+    denser array as one contact joined at one point and so overstates the
+    resistance of the buses. Two contact columns spread the stripe's licon,
+    mcon and via1 arrays for the same reason. Blocks hold 24 fingers, or
+    fewer where wider stripes would leave diffusion out of a tap's reach."""
+    spread = ("via3", "via4") + (("licon", "mcon", "via1") if contact_columns == 2 else ())
+    array = MosArray(device, finger_width, fingers, length, fill=True, top="met5", spread=spread,
                      contact_columns=contact_columns, **currents)
     return replace(array, block_fingers=min(array.block_fingers, array.widest_block()))
 
