@@ -259,8 +259,8 @@ def test_fingers_of_the_parameter_file():
     assert fingers["pfet"].param_line("pfet") == \
         ".param pfet_w=40 pfet_l=0.5 pfet_ad=6.8 pfet_as=6.8 pfet_pd=40.34 pfet_ps=40.34"
 
-    # two contact columns widen the stripe from 0.34 um to 0.68 um
-    assert fingers["pfet"].wide_line() == ".param wide_ad=13.6 wide_as=13.6 wide_pd=40.68 wide_ps=40.68"
+    # two spread contact columns widen the stripe from 0.34 um to 0.685 um
+    assert fingers["pfet"].wide_line() == ".param wide_ad=13.7 wide_as=13.7 wide_pd=40.685 wide_ps=40.685"
 
 
 @pytest.mark.parametrize("name, words", [

@@ -8,7 +8,7 @@ import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, fields, replace
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +17,7 @@ from scipy.optimize import least_squares
 from .. import spice
 from ..layout.draw import LayoutError
 from ..layout.mos import MosArray
+from ..layout.switch import switch_array
 from ..tomlfile import load
 
 DECKS    = {"nfet_g5v0d10v5": spice.ROOT / "benches/sizing/unit_nfet.sp",
@@ -87,7 +88,7 @@ def read_fingers(path):
 
         # the middle of three fingers shares both its stripes, as inside a block
         drain_area, source_area, drain_perimeter, source_perimeter = array.junctions()[1]
-        wide = replace(array, contact_columns=2).junctions()[1]
+        wide = switch_array(device, array.finger_width, 3, array.length, 2).junctions()[1]
         fingers[kind] = Finger(device, kind, float(array.finger_width), float(array.length),
                                drain_area, source_area, drain_perimeter, source_perimeter, wide)
     return fingers
