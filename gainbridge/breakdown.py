@@ -317,6 +317,8 @@ def main(argv=None):
     parser.add_argument("--out", default="build/breakdown/path.toml")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--groups", nargs="+", choices=list(GROUPS), default=list(GROUPS),
+                        help="layer groups to raise (default: all); the sum of the shares covers only these")
     options = parser.parse_args(argv)
     command = "python -m gainbridge.breakdown " + " ".join(argv if argv is not None else sys.argv[1:])
     folder = Path(options.folder)
@@ -332,8 +334,9 @@ def main(argv=None):
             shutil.rmtree(folder)
         text = kit_tech()
 
+        groups = [group for group in GROUPS if group in options.groups]
         runs = {"base": (text, 1.0)}
-        for group in GROUPS:
+        for group in groups:
             runs[group] = scaled(text, group, STEP)
         tops = {own[cell]["D"][2] for cell in CELLS} | {own[cell]["S"][2] for cell in CELLS}
         if len(tops) != 1:
@@ -351,11 +354,13 @@ def main(argv=None):
 
     base = figures["base"]
     added = {name: base[name] - schematic[name] for name in base}
-    layers = shares(base, {group: figures[group] for group in GROUPS}, {group: runs[group][1] for group in GROUPS})
+    layers = shares(base, {group: figures[group] for group in groups}, {group: runs[group][1] for group in groups})
     top = {name: base[name] - figures["ideal"][name] for name in base}
-    total = {name: sum(layers[group][name] for group in GROUPS) for name in base}
-    rows = [("added", added)] + [(f"layer.{group}", layers[group]) for group in GROUPS]
-    rows += [("layer_sum", total), (f"{top_metal}_ideal", top), (f"within_{RADIUS:g}_um_of_labels", near)]
+    total = {name: sum(layers[group][name] for group in groups) for name in base}
+    along = {name: figures["ideal"][name] - schematic[name] for name in base}
+    rows = [("added", added)] + [(f"layer.{group}", layers[group]) for group in groups]
+    rows += [("layer_sum", total), (f"{top_metal}_ideal", top), (f"added_{top_metal}_ideal", along),
+             (f"within_{RADIUS:g}_um_of_labels", near)]
     write_table(options.out, rows, command)
 
     print(f"{'mohm':<24}" + "".join(f"{cell:>10}" for cell in FIGURES))

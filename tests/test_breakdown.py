@@ -151,3 +151,10 @@ def test_dissipation_near_the_labels(tmp_path):
     assert near == pytest.approx({"switch_n_ron_ohm": 2.0, "switch_p_ron_ohm": 2.0}, rel=1e-3)
     wider = breakdown.near_labels(tmp_path, {}, own, "tt", radius=20.0)
     assert wider == pytest.approx({"switch_n_ron_ohm": 4.0, "switch_p_ron_ohm": 4.0}, rel=1e-3)
+
+
+def test_unknown_group_on_the_command_line_fails(capsys):
+    with pytest.raises(SystemExit) as stopped:
+        breakdown.main(["--groups", "licon", "met6"])
+    assert stopped.value.code == 2
+    assert "met6" in capsys.readouterr().err
