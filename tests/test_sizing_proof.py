@@ -154,3 +154,29 @@ def test_missing_ngspice_exits_2(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert proof.main(["--load", "A", "--short", "--folder", str(tmp_path / "runs")]) == 2
     assert "ngspice" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- switches with the layout's resistance
+
+GEOMETRY = (("nfet_g5v0d10v5", 40.0, 0.5, 2), ("pfet_g5v0d10v5", 40.0, 0.5, 2))
+
+
+def test_layout_resistance_sits_at_each_drain():
+    lines = proof.switch_lines(GEOMETRY, 4, 7, True, (0.05, 0.08))
+    assert "rpa pa a 0.08" in lines and "rnb nb b 0.05" in lines
+    assert any(line.startswith("xpa pa gpa vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=280 ") for line in lines)
+    assert any(line.startswith("xna na gna 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=160 ") for line in lines)
+    per_finger = proof.switch_lines(GEOMETRY, 4, 7, False, (0.05, 0.08))
+    assert sum(line.startswith("xnb_") and " nb gnb 0 0 " in line for line in per_finger) == 4
+
+
+def test_no_layout_resistance_leaves_the_drains_on_the_outputs():
+    lines = proof.switch_lines(GEOMETRY, 4, 7, True)
+    assert not any(line.startswith("r") for line in lines)
+    assert any(line.startswith("xna a gna 0 0 ") for line in lines)
+
+
+def test_cells_drawn_with_other_columns_than_the_tools_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(proof, "geometry_of", lambda *arguments: tuple((*each[:3], 3) for each in GEOMETRY))
+    assert proof.main(["--load", "A", "--short", "--folder", str(tmp_path)]) == 2
+    assert "contact column" in capsys.readouterr().err

@@ -5,7 +5,6 @@
 import pytest
 
 from gainbridge import loads, spice
-from gainbridge.operating_point import Branch
 from gainbridge.sizing import __main__ as tool
 from gainbridge.sizing import conduction, inputs, model, second_source
 from gainbridge.sizing.extract import read_units
@@ -18,26 +17,37 @@ def transducer_a():
 
 # ---------------------------------------------------------------- the tool
 
-def test_block_is_the_knee_at_the_sizing_corner(transducer_a):
+def test_block_meets_every_row_and_one_finger_less_misses_one(transducer_a):
     result, options = transducer_a
-    corner = options["corner"]
-    optimum = result.optima[corner]
-    assert result.block.fingers < optimum.fingers
-    assert result.block.efficiency_pct >= optimum.efficiency_pct - options["knee_points"]
-    branch = Branch(*(getattr(loads.resolve("A"), name) for name in ("c0_f", "cs_f", "ls_h", "rs_ohm")))
-    process = inputs.processes(read_units(inputs.UNITS))[corner]
-    below = model.losses(branch, process, result.block.fingers - 1,
-                         model.pfet_fingers(result.block.fingers - 1, result.ratio), options["settings"])
-    assert below.efficiency_pct < optimum.efficiency_pct - options["knee_points"]
+    corner, layout, chosen = options["corner"], options["layout"], result.chosen
+    assert chosen is not None and result.block is chosen.block
+    assert result.block.efficiency_pct >= result.maximum_pct - options["knee_points"]
+    assert result.block.efficiency_pct >= options["floor_pct"]
+    assert chosen.added.path_ohm <= layout.limit_ohm
+
+    fingers = result.block.fingers - 1
+    _, processes, ratio = inputs.setup()
+    branch = inputs.branch_of(loads.resolve("A"))
+    below = model.evaluator(branch, processes[chosen.columns][corner], ratio, options, chosen.columns, corner)(fingers)
+    path = model.added(layout, fingers, model.pfet_fingers(fingers, ratio), chosen.columns).path_ohm
+    assert (below.efficiency_pct < result.maximum_pct - options["knee_points"]
+            or below.efficiency_pct < options["floor_pct"] or path > layout.limit_ohm)
     assert result.half.fingers == result.block.fingers // 2
     assert result.half.efficiency_pct < result.block.efficiency_pct
+
+
+def test_every_column_count_is_tried(transducer_a):
+    result, options = transducer_a
+    assert sorted(result.candidates) == sorted(options["layout"].metal_ohm)
+    others = [found for found in result.candidates.values() if found.meets and found is not result.chosen]
+    assert all(found.area_um2 >= result.chosen.area_um2 for found in others)
 
 
 def test_command_line_prints_the_sizes(capsys):
     assert tool.main(["--load", "D"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert {"pfet_ratio", "optimum_fingers_tt", "optimum_fingers_ss_hot", "block_fingers",
-            "half_efficiency_ss_hot_pct"} <= set(lines)
+    assert {"pfet_ratio", "optimum_fingers_tt", "optimum_fingers_ss_hot", "block_fingers", "contact_columns",
+            "block_path_ohm", "columns_1_fingers", "columns_2_fingers", "half_efficiency_ss_hot_pct"} <= set(lines)
     assert int(lines["half_fingers"]) == int(lines["block_fingers"]) // 2
 
 
@@ -49,6 +59,17 @@ def test_command_line_prints_the_sizes(capsys):
 def test_command_line_bad_input_fails(arguments, words, capsys):
     assert tool.main(arguments) == 2
     assert words in capsys.readouterr().err
+
+
+def test_path_row_out_of_reach_exits_1(tmp_path, capsys):
+    settings = tmp_path / "sizing.toml"
+    settings.write_text(open(inputs.SETTINGS).read().replace("limit_ohm   = 0.15", "limit_ohm   = 0.05"))
+    assert tool.main(["--load", "A", "--settings", str(settings)]) == 1
+    captured = capsys.readouterr()
+    lines = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert lines["contact_columns"] == "none"
+    assert lines["columns_1_path_fingers"] == "none" and lines["columns_2_path_fingers"] == "none"
+    assert "path row" in captured.err
 
 
 def test_garbled_units_fail(tmp_path, capsys):

@@ -11,7 +11,7 @@ from pathlib import Path
 from .. import loads, spice
 from . import extract
 from ..ideal_bridge import FROM_REST_S, load_lines
-from ..layout.mos import MosArray
+from ..layout.switch import switch_array
 from .inputs import LIMITS, PARAMS, SETTINGS, UNITS, branch_of, geometry_of, setup
 from .model import losses, pfet_fingers
 
@@ -32,9 +32,9 @@ class Conduction:
         return 100 * (self.model_w / self.simulated_w - 1)
 
 
-def device_lines(prefix, device, width_um, fingers, length_um):
-    """Parameters of one grouped kit instance of n fingers with the layout's junctions."""
-    junctions = MosArray(device, width_um, fingers, length_um).junctions()
+def device_lines(prefix, device, width_um, fingers, length_um, columns=1):
+    """Parameters of one grouped kit instance of n fingers with the junctions of the switch cell's layout."""
+    junctions = switch_array(device, width_um, fingers, length_um, columns).junctions()
     ad, as_, pd, ps = (sum(finger[index] for finger in junctions) for index in range(4))
     return (f".param {prefix}_w={width_um * fingers:g} {prefix}_l={length_um:g} {prefix}_nf={fingers} "
             f"{prefix}_ad={ad:g} {prefix}_as={as_:g} {prefix}_pd={pd:g} {prefix}_ps={ps:g}")
@@ -52,13 +52,14 @@ def simulated_loss(currents, r_nfet_ohm, r_pfet_ohm):
 def run(load, branch, process, corner, fingers, ratio, settings, geometry, folder):
     """Model conduction loss at n fingers against the kit-device bridge run from rest at the model's point.
 
-    geometry holds (device, finger width, length) of the nfet and the pfet."""
+    geometry holds (device, finger width, length, contact columns) of the nfet
+    and the pfet. Neither side has the layout's resistance."""
     pfets = pfet_fingers(fingers, ratio)
     model = losses(branch, process, fingers, pfets, settings)
     nfet, pfet = geometry
     lines = [f".param f0={model.f_hz:.9g} duty={model.duty:.9g} stop_period={math.floor(FROM_REST_S * model.f_hz)}",
-             device_lines("nfet", nfet[0], nfet[1], fingers, nfet[2]),
-             device_lines("pfet", pfet[0], pfet[1], pfets, pfet[2]),
+             device_lines("nfet", *nfet[:2], fingers, *nfet[2:]),
+             device_lines("pfet", *pfet[:2], pfets, *pfet[2:]),
              *load_lines(load)]
     result = spice.run(DECK, folder, corner, lines=lines)
     r_nfet = process.nfet.r_unit_ohm / fingers
@@ -69,10 +70,11 @@ def run(load, branch, process, corner, fingers, ratio, settings, geometry, folde
 
 def compare(load_name, corner, fingers, folder, units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
     """Model conduction loss against the kit-device bridge at one finger count on a tabled load."""
-    options, found, ratio = setup(units_path, settings_path)
+    options, found, ratio = setup(units_path, settings_path, params)
+    geometry = geometry_of(params)
     load = loads.resolve(load_name)
-    return run(load, branch_of(load), found[corner.name], corner, fingers, ratio, options["settings"],
-               geometry_of(params), folder)
+    return run(load, branch_of(load), found[geometry[0][3]][corner.name], corner, fingers, ratio, options["settings"],
+               geometry, folder)
 
 
 # ---------------------------------------------------------------- command line

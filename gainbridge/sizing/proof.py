@@ -12,11 +12,11 @@ from pathlib import Path
 
 from .. import loads, spice
 from ..ideal_bridge import FIGURES as TURN_ON_FIGURES
-from ..layout.mos import MosArray
+from ..layout.switch import switch_array
 from ..operating_point import Branch, NoSolution, positive
 from . import extract
 from .inputs import LIMITS, PARAMS, SETTINGS, UNITS, branch_of, geometry_of, setup
-from .model import SizingError, losses, pfet_fingers, size
+from .model import SizingError, added, losses, pfet_fingers, size
 
 DECK = spice.ROOT / "benches/sizing/sweep.sp"
 GAP_PT = 1.0
@@ -67,14 +67,22 @@ class Point:
 
 # ---------------------------------------------------------------- one run
 
-def switch_lines(geometry, fingers, pfets, grouped):
-    """The four switches, as one kit instance each with nf or as one instance per finger."""
+def switch_lines(geometry, fingers, pfets, grouped, series=(0.0, 0.0)):
+    """The four switches, as one kit instance each with nf or as one instance per finger.
+
+    series holds the layout resistance of switch_n and of switch_p, put in at
+    each switch's drain."""
     lines = []
-    for switches, (device, width, length), count in ((("xpa a gpa vdd vdd", "xpb b gpb vdd vdd"), geometry[1], pfets),
-                                                     (("xna a gna 0 0", "xnb b gnb 0 0"), geometry[0], fingers)):
+    for switches, (device, width, length, columns), count, resistance in (
+            (("xpa a gpa vdd vdd", "xpb b gpb vdd vdd"), geometry[1], pfets, series[1]),
+            (("xna a gna 0 0", "xnb b gnb 0 0"), geometry[0], fingers, series[0])):
         model = f"sky130_fd_pr__{device}"
-        junctions = MosArray(device, width, count, length).junctions()
+        junctions = switch_array(device, width, count, length, columns).junctions()
         for switch in switches:
+            if resistance > 0:
+                name, drain, *rest = switch.split()
+                lines.append(f"r{name[1:]} {name[1:]} {drain} {resistance:.6g}")
+                switch = " ".join([name, name[1:], *rest])
             if grouped:
                 ad, as_, pd, ps = (sum(finger[index] for finger in junctions) for index in range(4))
                 lines.append(f"{switch} {model} w={width * count:g} l={length:g} nf={count} "
@@ -89,16 +97,20 @@ def switch_lines(geometry, fingers, pfets, grouped):
 
 def run_case(case, folder, units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
     """Run one case in its own folder and return its Point."""
-    options, processes, ratio = setup(units_path, settings_path)
+    options, processes, ratio = setup(units_path, settings_path, params)
     corner = spice.read_corners(LIMITS)[case.corner]
+    geometry = geometry_of(params)
+    columns = geometry[0][3]
     pfets = pfet_fingers(case.fingers, ratio)
-    model = losses(case.branch, processes[case.corner], case.fingers, pfets, options["settings"])
+    layout = options["layout"]
+    series = added(layout, case.fingers, pfets, columns).switches(layout.metal_factor.get(case.corner, 1.0))
+    model = losses(case.branch, processes[columns][case.corner], case.fingers, pfets, options["settings"], sum(series))
     branch = case.branch
     lines = [f".param f0={model.f_hz * case.scale:.9g} duty={model.duty:.9g}",
              f".param rpath={model.r_path_ohm:.6g} cp={model.cp_f:.6g}",
              f".param c0_load={branch.c0_f:.6g} cs_load={branch.cs_f:.6g} ls_load={branch.ls_h:.6g} "
              f"rs_load={branch.rs_ohm:.6g}",
-             *switch_lines(geometry_of(params), case.fingers, pfets, case.grouped)]
+             *switch_lines(geometry, case.fingers, pfets, case.grouped, series)]
     result = spice.run(DECK, folder, corner, lines=lines, options="klu")
     return Point(case, pfets, model.efficiency_pct, dict(result.figures), result.cpu_s)
 
@@ -227,6 +239,12 @@ def main(argv=None):
             name, branch = "custom", Branch(*values)
         options, processes, ratio = setup()
         tool = size(branch, name, processes, ratio, options)
+        if tool.chosen is None:
+            raise ProofError("no size meets every row of the tool, so there is no block to prove")
+        drawn = geometry_of()[0][3]
+        if drawn != tool.chosen.columns:
+            raise ProofError(f"the cells are drawn with {drawn} contact column(s), but the tool chose "
+                             f"{tool.chosen.columns}")
         tool_fingers = tool.optima["tt"].fingers
         runs = {}
 
