@@ -113,7 +113,7 @@ proof: $(UNIT_FINGER) models | $(VENV)/ready
 	rm -rf $(PROOF) && mkdir -p $(PROOF)
 	/usr/bin/time -o $(PROOF)/time.txt -f "%e s wall, %U s user, %S s system" sh -c '\
 	    for load in A D F; do \
-	        case $$load in A) more="--turn-on --per-finger 101";; *) more="";; esac; \
+	        case $$load in A) more="--turn-on --per-finger 114";; *) more="";; esac; \
 	        $(PY) -m gainbridge.sizing.proof --load $$load --block $$more --folder $(PROOF)/runs/$$load \
 	            --csv $(PROOF)/$$load.csv > $(PROOF)/$$load.txt; status=$$?; \
 	        [ $$status -le 1 ] || exit $$status; \
