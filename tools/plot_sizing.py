@@ -45,7 +45,7 @@ def main(argv=None):
     axes.set_ylabel("predicted efficiency (%)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="lower center")
-    axes.set_title("Loss model: circles are optima, squares the knee at ss_hot", fontsize=9)
+    axes.set_title("Loss model: circles are optima, squares the block at ss_hot", fontsize=9)
     figure.tight_layout()
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(arguments.out, metadata={"Software": None})

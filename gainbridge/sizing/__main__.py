@@ -97,6 +97,9 @@ def main(argv=None):
     print(f"block_pfet_fingers = {result.block.pfet_fingers}")
     print(f"block_efficiency_{corner}_pct = {result.block.efficiency_pct:.3f}")
     print(f"block_path_ohm = {result.chosen.added.path_ohm:.4f}")
+    for name in ("load", "conduction", "gate", "chain"):
+        print(f"block_{name}_{corner}_mw = {1e3 * getattr(result.block, name + '_w'):.3f}")
+    print(f"block_layout_{corner}_ohm = {result.block.layout_ohm:.4f}")
     typical = result.chosen.typical
     print(f"block_c_switch_tt_pf = {1e12 * typical.c_switch_f:.2f}")
     print(f"block_frequency_tt_khz = {1e-3 * typical.f_hz:.2f}")
@@ -114,6 +117,7 @@ def main(argv=None):
             return 2
         for each, losses in found.items():
             print(f"efficiency_{each}_at_{losses.fingers}_pct = {losses.efficiency_pct:.3f}")
+            print(f"c_switch_{each}_at_{losses.fingers}_pf = {1e12 * losses.c_switch_f:.2f}")
     return 0
 
 
