@@ -331,3 +331,11 @@ does not run the solver. The stand-in benches were written before the solver
 with 1013.26 kHz and D = 0.3656, which is 0.007% below the solver's frequency
 for transducer A with C_SW = C_ext = 0. The transistor-level turn-on row
 is open in signoff/pending (gainbridge:proof:operating_point).
+
+Until then the point follows the block's size through the junctions of its
+cells. The switches of 114 and 206 fingers with two contact columns give
+C_SW = 3.06 pF at tt (``python -m gainbridge.sizing --load A``), and ``python
+-m gainbridge.operating_point --load A --csw 3.06e-12`` gives 1013.38 kHz,
+D = 0.3652, a peak current of 125.7 mA and 332.4 mW into the load with ideal
+switches. The cells' wiring capacitance (2.6 pF and 5.8 pF over all their
+nets, Power switch cells, section 3) is not in this C_SW.

@@ -266,11 +266,14 @@ The added path resistance is the DC on-resistance of benches/path_resistance.sp
 on the full rc netlist less that on the schematic, with the gate fully on, at
 tt and 27 °C, measured between the D and S port labels. The plan's budget for
 the whole power path (one switch_n, one switch_p and the top-level routing)
-is 0.15 ohm.
+is 0.15 ohm. The switch cells hold 114 and 206 fingers with two contact
+columns per stripe, the size chosen with this resistance in Switch sizing,
+section 9.
 
-The figures of the two layouts are given below. Both are from ``make``
+The figures of the layouts are given below. All are from ``make``
 (build/merged/rc_on.toml against build/merged/schematic_on.toml), the first on
-commit 2b1aff6 and the second on the layout of Power switch cells, section 2.
+commit 2b1aff6, the second on commit 436d516 and the third on the cells of
+Power switch cells, section 2.
 
 .. list-table::
    :header-rows: 1
@@ -279,23 +282,29 @@ commit 2b1aff6 and the second on the layout of Power switch cells, section 2.
      - switch_n
      - switch_p
      - Pair
-   * - met4 buses, vias at the least spacing
+   * - 101 and 182 fingers, one contact column, met4 buses, vias at the least
+       spacing
      - 0.128 ohm
      - 0.186 ohm
      - 0.314 ohm
-   * - met4 and met5 buses over the rings, spread via3 and via4
+   * - as above with met4 and met5 buses over the rings, spread via3 and via4
      - 0.106 ohm
      - 0.156 ohm
      - 0.262 ohm
+   * - 114 and 206 fingers, two spread contact columns (the cells)
+     - 0.071 ohm
+     - 0.107 ohm
+     - 0.178 ohm
 
 The share of each layer is given below in mohm, from ``make breakdown``
-(``python -m gainbridge.breakdown``), and for the met4 layout from the same
-command on the cells of commit 2b1aff6. The tool raises one layer's resistance
-in a copy of the kit's Magic technology by 10 %, extracts both cells again
-from signoff's flat GDS with signoff's commands, and takes the change of the
-figure over the change of the resistance. The shares add up to within 5 % of
-the tool's own added figure (last row), which is within 0.3 mohm of the
-figure of ``make``.
+(``python -m gainbridge.breakdown``) on the cells of commit 436d516 and on the
+cells, and for the met4 layout from the same command on the cells of commit
+2b1aff6. The tool raises one layer's resistance in a copy of the kit's Magic
+technology by 10 %, extracts both cells again from signoff's flat GDS with
+signoff's commands, and takes the change of the figure over the change of the
+resistance. The shares add up to 90 % to 98 % of the tool's own added
+figure, which is within 0.3 mohm of the figure of ``make``. The row
+added_met5_ideal is the added figure with met5 at 1 mohm per square.
 
 .. list-table::
    :header-rows: 1
@@ -303,109 +312,154 @@ figure of ``make``.
    * - Layer
      - switch_n, met4
      - switch_n, met5
+     - switch_n, two columns
      - switch_p, met4
      - switch_p, met5
+     - switch_p, two columns
    * - diffusion
      - 9.5
      - 9.5
+     - 8.5
      - 8.9
      - 8.9
+     - 8.0
    * - licon
      - 60.9
      - 60.5
+     - 27.4
      - 106.9
      - 106.7
+     - 48.0
    * - li
      - 0.9
      - 0.9
+     - 0.4
      - 0.5
      - 0.5
+     - 0.2
    * - mcon
      - 3.3
      - 3.2
+     - 1.5
      - 1.8
      - 1.8
+     - 0.8
    * - met1
      - 1.9
      - 1.4
+     - 0.8
      - 0.9
+     - 0.6
      - 0.6
    * - via1
      - 3.3
      - 3.2
+     - 1.5
      - 1.9
      - 1.8
+     - 0.8
    * - met2
      - 2.9
      - 1.0
+     - 1.7
      - 7.5
      - 2.3
+     - 3.7
    * - via2
      - 2.7
      - 2.3
+     - 1.5
      - 1.7
      - 1.4
+     - 0.9
    * - met3
      - 12.0
      - 4.2
+     - 2.4
      - 8.0
      - 2.6
+     - 1.6
    * - via3
      - 2.2
      - 2.7
+     - 1.7
      - 1.5
      - 1.7
+     - 1.1
    * - met4
      - 26.4
      - 2.0
+     - 3.5
      - 42.1
      - 4.1
+     - 7.2
    * - via4
      - 0
      - 1.8
+     - 1.5
      - 0
      - 1.6
+     - 1.4
    * - met5
      - 0
      - 9.0
+     - 12.6
      - 0
      - 15.0
+     - 21.6
    * - sum of the shares
      - 125.9
      - 101.6
+     - 64.8
      - 181.6
      - 149.0
+     - 95.9
    * - added, the tool's run
      - 128.4
      - 105.7
+     - 70.8
      - 186.4
      - 156.4
+     - 106.7
+   * - added_met5_ideal
+     - not run
+     - 94.0
+     - 53.8
+     - not run
+     - 135.8
+     - 76.0
 
 The diffusion contacts take most of it. Magic's technology gives 185 ohm for
-an n+ licon and 585 ohm for a p+ licon, and a stripe holds one column of 117.
-With 55 source and 51 drain stripes in switch_n this gives 60 mohm, and with
-96 and 94 in switch_p 105 mohm, as the table shows. Together with the
-diffusion they take 186 mohm of the pair, more than the budget. Only a second
-column of licons per stripe lowers this. It needs 0.68 um stripes, a finger
-pitch of 1.18 um instead of 0.84 um and twice the junction area, which is a
-change to the sizing and was not made. By the contact count it would halve the
-licon share.
+an n+ licon and 585 ohm for a p+ licon. With one column of 117 per stripe,
+and 55 source and 51 drain stripes in the switch_n of 101 fingers, this gives
+60 mohm, and with 96 and 94 stripes in the switch_p of 182 fingers 105 mohm.
+Together with the diffusion they took 186 mohm of that pair, more than the
+budget. The cells now hold two columns of 115 contacts in 0.685 um stripes at
+a finger pitch of 1.185 um, which halves the contact resistance per stripe.
+At 114 and 206 fingers the licon share is 27 mohm and 48 mohm, within 1% of
+the count, and the diffusion's share per stripe is within 2% of one column's.
+The two columns, their mcon and their via1 stand a grid step above the least
+spacing. At the least spacing Magic merges each two-column array into one
+contact joined at one point, and a trial at 113 and 204 fingers read 12.6 mohm
+and 7.1 mohm of met1 and 16.9 mohm and 15.8 mohm of diffusion, against 0.8,
+0.6, 8.6 and 8.1 mohm with the cuts spread (Switch sizing, section 9.5).
 
 The vias follow their cut counts and the LEF's resistances (mcon 9.3 ohm,
-via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm). In switch_n the via1 and
-via2 estimates are 3.0 mohm and 2.2 mohm.
+via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm). In the switch_n of 101
+fingers the via1 and via2 estimates are 3.0 mohm and 2.2 mohm.
 
 The buses take most of the rest. The current runs along each bus to the label
 in its middle, so a bus of sheet resistance R_s, height h and length L adds
-about R_s L / (12 h). The arrays are 92.2 um (switch_n) and 165.5 um
-(switch_p) long. For the met4 layout (0.047 ohm per square, h = 19.75 um) the
-two buses give 37 and 66 mohm, against 26 and 42 mohm extracted. With met5
-(0.0285 ohm per square) over met4, the buses reaching 3.4 um and 1.9 um over
-the rings, the estimate is 12 and 23 mohm, against 13 and 21 mohm extracted
-for met4, via4 and met5.
+about R_s L / (12 h). The arrays of 101 and 182 fingers are 92.2 um and
+165.5 um long, and the cells 146.3 um and 263.6 um. For the met4 layout
+(0.047 ohm per square, h = 19.75 um) the two buses give 37 and 66 mohm,
+against 26 and 42 mohm extracted. With met5 (0.0285 ohm per square) over met4,
+the buses reaching 3.4 um and 1.9 um over the rings, the estimate is 12 and
+23 mohm, against 13 and 21 mohm extracted for met4, via4 and met5. In the
+longer arrays of the cells met4, via4 and met5 take 18 and 30 mohm.
 
-The steps between the two layouts are given below in ohm. Each variant was
-drawn from the switch arrays with other MosArray options, extracted with
+The steps between the first two layouts are given below in ohm. Each variant
+was drawn from the switch arrays with other MosArray options, extracted with
 ``signoff extract signoff/full_rc.toml`` on its own GDS folder, and measured
 with ``python -m gainbridge.resistance measure``.
 
@@ -424,7 +478,7 @@ with ``python -m gainbridge.resistance measure``.
    * - as above, via4 spread
      - 0.112
      - 0.159
-   * - as above, via3 spread too (the cells)
+   * - as above, via3 spread too (commit 436d516)
      - 0.106
      - 0.156
 
@@ -440,13 +494,16 @@ estimate.
 
 The label is a point on the bus, so the deck's current enters there. Taking
 the top metal as ideal (1 mohm per square in the tool) removes 30 and 51 mohm
-from the met4 layout and 12 and 21 mohm from the met5 layout. This is the
-cost of collecting the current at one point of the bus, and it is mostly the
-run along the bus. Within 5 um of the two labels Magic's network dissipates
-7.7 and 6.8 mohm in the met4 layout and 2.0 and 0.5 mohm in the met5 layout,
-so the measuring point does not dominate. The extraction has no radial
-spreading into a sheet from a point, so a top-level route must take each bus
-along its length, not at one point.
+from the met4 layout, 12 and 21 mohm from the met5 layout and 17 and 31 mohm
+from the cells. This is the cost of collecting the current at one point of
+the bus, and it is mostly the run along the bus. Within 5 um of the two labels
+Magic's network dissipates 7.7 and 6.8 mohm in the met4 layout, 2.0 and 0.5
+mohm in the met5 layout and 0.15 and 0.12 mohm in the cells, so the measuring
+point does not dominate. The extraction has no radial spreading into a sheet
+from a point, so a top-level route must take each bus along its length, not
+at one point. A pin box over the whole bus or several labels of one name do
+not change this in Magic (Switch sizing, section 9.2), so the cells' share of
+the path row is taken with met5 ideal, 0.054 ohm and 0.076 ohm.
 
 6 Matched pair
 ==============

@@ -47,13 +47,15 @@ the cell's top level.
      - n-well collector ring
      - n+ ring, the body and the n-well
 
-The finger counts are the block's size from the sizing tool (sizing report),
-and the areas are the figures switch_n.area_um2 and switch_p.area_um2 printed
-by ``signoff run signoff/bridge.toml`` in ``make`` on the layout described
-here. The design currents are one switch's drain current at the worst corner,
-printed by ``python -m gainbridge.sizing.conduction --corner ff_cold --fingers
-101`` (the kit-device bridge at the block's size on transducer A, started from
-rest and run for 60 us). The high side is switch_p.
+The finger counts and the two contact columns per stripe are the block's size
+from the sizing tool, chosen with the cells' path resistance (Switch sizing,
+sections 1 and 9). The areas are the figures switch_n.area_um2 and
+switch_p.area_um2 printed by ``signoff run signoff/bridge.toml`` in ``make``
+on the layout described here. The design currents are one switch's drain
+current at the worst corner, the larger of the two legs, printed by ``python
+-m gainbridge.sizing.conduction --corner ff_cold --fingers 114`` (the
+kit-device bridge at the block's size on transducer A, started from rest and
+run for 60 us). The high side is switch_p.
 
 .. list-table::
    :header-rows: 1
@@ -68,30 +70,38 @@ rest and run for 60 us). The high side is switch_p.
      - 40 um, 0.5 um
      - 40 um, 0.5 um
    * - Fingers, total width
-     - 101, 4040 um
-     - 182, 7280 um
+     - 114, 4560 um
+     - 206, 8240 um
+   * - Contact columns per stripe
+     - 2
+     - 2
    * - Blocks between tap columns
-     - 5 (21 or 20 fingers)
-     - 8 (23 or 22 fingers)
+     - 6 (19 fingers)
+     - 10 (21 or 20 fingers)
    * - Cell size
-     - 98.94 um x 47.80 um
-     - 169.20 um x 44.80 um
+     - 153.00 um x 47.80 um
+     - 267.36 um x 44.80 um
    * - Area
-     - 4729.3 um²
-     - 7580.2 um²
+     - 7313.4 um²
+     - 11977.7 um²
    * - Design current, average and RMS
-     - 36.13 mA, 64.02 mA
-     - 36.14 mA, 64.01 mA
+     - 36.19 mA, 64.12 mA
+     - 36.19 mA, 64.11 mA
 
 2 Layout
 --------
 
-Fingers run vertically at a pitch of 0.84 um, with 0.34 um source and drain
-stripes. A 40 um finger is longer than the 15 um that the kit's latch-up rules
-(LU.2, LU.3) allow between a diffusion and a contacted tap, so the fingers are
-grouped in blocks of at most 24, each between two contacted tap columns that
-join the ring at both ends. The gate is a poly bar across both finger ends,
-contacted at every finger and strapped in li and met1.
+Fingers run vertically at a pitch of 1.185 um, with 0.685 um source and drain
+stripes. Each stripe holds two columns of diffusion contacts (115 in each),
+which halves the contact resistance that dominates the path, and two columns
+of mcon and of via1. The cuts of these columns stand one grid step above
+their least spacing, because Magic's GDS reader merges a two-column array at
+the least spacing into one contact that its resistance extraction joins at
+one point. A 40 um finger is longer than the 15 um that the kit's latch-up
+rules (LU.2, LU.3) allow between a diffusion and a contacted tap, so the
+fingers are grouped in blocks of at most 21, each between two contacted tap
+columns that join the ring at both ends. The gate is a poly bar across both
+finger ends, contacted at every finger and strapped in li and met1.
 
 The interconnect stack is given below.
 
@@ -101,7 +111,8 @@ The interconnect stack is given below.
    * - Layer
      - Use
    * - li, met1
-     - along every source and drain stripe, contacted along its length
+     - along every source and drain stripe (0.635 um and 0.745 um wide),
+       contacted along its length
    * - met2
      - 8 straps across the fingers, alternating source and drain; gate bus
        above and below the array, joined by spines over the ring's sides
@@ -143,8 +154,8 @@ of Magic's extraction summed per pair of nets, and series resistors at the
 drain, source and gate that put back the resistance of the full rc netlist.
 The reasons and the accuracy are given in the stand-in timing report.
 
-The netlists of the 40 um cells are compared in the table below. All figures
-are from one ``make`` on the layout of section 2. The counts are of the lines
+The netlists of the cells are compared in the table below. All figures are
+from one ``make`` on the layout of section 2. The counts are of the lines
 of the netlists in build/extracted, the capacitance is signoff's
 CELL.wiring_fF, and the resistances are those of benches/path_resistance.sp
 and benches/gate_resistance.sp at tt, written to the TOML files in
@@ -159,40 +170,52 @@ given in Layout primitives, section 5.
      - switch_n
      - switch_p
    * - Devices, full rc
-     - 101
-     - 182
+     - 114
+     - 206
    * - Resistors, full rc
-     - 8158
-     - 15844
+     - 9445
+     - 18094
    * - Wiring capacitance (CELL.wiring_fF)
-     - 1884 fF
-     - 4089 fF
+     - 2582 fF
+     - 5822 fF
    * - On-resistance, schematic
-     - 0.448 ohm
-     - 0.701 ohm
+     - 0.397 ohm
+     - 0.619 ohm
    * - On-resistance, full rc and merged
-     - 0.554 ohm and 0.552 ohm
-     - 0.857 ohm and 0.856 ohm
+     - 0.468 ohm and 0.467 ohm
+     - 0.726 ohm and 0.725 ohm
    * - Added path resistance, full rc
-     - 0.106 ohm
-     - 0.156 ohm
+     - 0.071 ohm
+     - 0.107 ohm
    * - Gate resistance, full rc and merged
-     - 12.85 ohm and 12.87 ohm
-     - 9.53 ohm and 9.56 ohm
+     - 12.64 ohm and 12.65 ohm
+     - 10.03 ohm and 10.05 ohm
 
-The met5 buses and their reach over the rings added 33 fF and 46 fF of wiring
-capacitance to the figures of the met4 layout (1851 fF and 4043 fF).
+The added path resistance above is taken at one label in the middle of each
+bus. With the buses taken along their length, as the top layout must join
+them, ``make breakdown`` gives 0.054 ohm and 0.076 ohm (Switch sizing,
+section 9.2). The cells of 101 and 182 fingers with one contact column had
+1884 fF and 4089 fF of wiring capacitance and added 0.106 ohm and 0.156 ohm
+(Switch sizing, section 9.6).
 
 4 Sign-off
 ----------
 
-The results are from ``signoff run signoff/bridge.toml`` in a whole
+The results below are from ``signoff run signoff/bridge.toml`` in a whole
 ``.ci/run`` on a clean clone of commit 756a629 with an empty HOME, pinned to
-two cores by ``taskset -c 6,7``, on the layout of section 2. The run ended
-SIGNOFF OPEN, because the specification rows of the stage (``bridge:spec:*``)
-have no stage or benches yet and are pending. DRC (the kit's KLayout deck and
-Magic's full rules), LVS and extraction passed for both cells, and the merged
-netlists matched the schematics and held all of Magic's capacitance.
+two cores by ``taskset -c 6,7``, on the cells of 101 and 182 fingers with one
+contact column. The run ended SIGNOFF OPEN, because the specification rows
+of the stage (``bridge:spec:*``) have no stage or benches yet and are pending.
+DRC (the kit's KLayout deck and Magic's full rules), LVS and extraction passed
+for both cells, and the merged netlists matched the schematics and held all of
+Magic's capacitance.
+
+On the cells of section 2, ``signoff run signoff/bridge.toml`` in ``make``
+ended the same way, with DRC, LVS and extraction passed for both cells and
+the geometry check passed on every net. That run had four of the machine's
+cores, shared with other work, and took 86 s for DRC, 36 s for LVS and 34 s
+for the extraction checks. The whole ``.ci/run`` on two cores was not
+repeated for these cells.
 
 The times of that run are given in the table below. The whole run also signs
 off the primitive test cells.

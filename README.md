@@ -38,9 +38,9 @@ reports.
 |---|---|---|
 | `python -m gainbridge.operating_point --load A` | class-DE frequency, duty ratio, peak current and load power | doc/operating_point.rst |
 | `python -m gainbridge.ideal_bridge --load A` | switch voltage at turn-on in an ideal-switch transient | doc/operating_point.rst |
-| `python -m gainbridge.sizing --load A` | finger-count optimum and the block's size | doc/sizing.rst |
+| `python -m gainbridge.sizing --load A` | finger-count optimum, the block's size and contact columns with the layout's path resistance | doc/sizing.rst |
 | `make proof` | the sizing proof, an ngspice sweep of finger count on three loads, in build/proof (about a minute on 8 cores) | doc/sizing.rst |
-| `make breakdown` | each layer's share of the switch cells' path resistance | doc/primitives.rst |
+| `make breakdown` | each layer's share of the switch cells' path resistance, and the cells' figure with their buses taken along their length | doc/primitives.rst |
 | `make standin` | the stand-in timing at three finger widths (about 50 minutes on 8 cores) | doc/runtime.rst |
 
 The following targets regenerate committed files from sources outside the
