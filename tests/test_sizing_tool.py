@@ -7,7 +7,7 @@ import pytest
 from gainbridge import loads, spice
 from gainbridge.sizing import __main__ as tool
 from gainbridge.sizing import conduction, inputs, model, second_source
-from gainbridge.sizing.extract import read_units
+from gainbridge.sizing.extract import ExtractError, read_units
 
 @pytest.fixture(scope="module")
 def transducer_a():
@@ -118,3 +118,24 @@ def test_switch_currents_are_printed(tmp_path, capsys):
 def test_switch_currents_of_an_unknown_corner_fail(tmp_path, capsys):
     assert conduction.main(["--corner", "nokit", "--fingers", "25", "--folder", str(tmp_path)]) == 2
     assert "no corner" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- model inputs
+
+def test_two_columns_take_the_wide_drain_charge():
+    units = read_units(inputs.UNITS)
+    for columns, name in ((1, "cd_f"), (2, "cd_wide_f")):
+        process = inputs.processes(units, columns)["tt"]
+        assert process.nfet.cd_f == getattr(units["tt"].nfet, name)
+        assert process.pfet.cd_f == getattr(units["tt"].pfet, name)
+    assert units["tt"].nfet.cd_wide_f > units["tt"].nfet.cd_f
+
+
+def test_geometry_of_the_cells_and_a_garbled_file(tmp_path):
+    geometry = inputs.geometry_of()
+    assert [each[0] for each in geometry] == ["nfet_g5v0d10v5", "pfet_g5v0d10v5"]
+    assert all(each[3] in (1, 2) for each in geometry)
+    garbled = tmp_path / "params.toml"
+    garbled.write_text(open(inputs.PARAMS).read().replace("contact_columns = 2", "contact_columns = 3", 1))
+    with pytest.raises(ExtractError, match="contact_columns must be one of"):
+        inputs.geometry_of(garbled)
