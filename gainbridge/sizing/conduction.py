@@ -8,10 +8,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import spice
+from .. import loads, spice
 from . import extract
 from ..ideal_bridge import FROM_REST_S, load_lines
-from ..layout.mos import MosArray
+from ..layout.switch import switch_array
+from .inputs import LIMITS, PARAMS, SETTINGS, UNITS, branch_of, geometry_of, setup
 from .model import losses, pfet_fingers
 
 DECK = spice.ROOT / "benches/sizing/conduction.sp"
@@ -31,18 +32,12 @@ class Conduction:
         return 100 * (self.model_w / self.simulated_w - 1)
 
 
-def device_lines(prefix, device, width_um, fingers, length_um):
-    """Parameters of one grouped kit instance of n fingers with the layout's junctions."""
-    junctions = MosArray(device, width_um, fingers, length_um).junctions()
+def device_lines(prefix, device, width_um, fingers, length_um, columns=1):
+    """Parameters of one grouped kit instance of n fingers with the junctions of the switch cell's layout."""
+    junctions = switch_array(device, width_um, fingers, length_um, columns).junctions()
     ad, as_, pd, ps = (sum(finger[index] for finger in junctions) for index in range(4))
     return (f".param {prefix}_w={width_um * fingers:g} {prefix}_l={length_um:g} {prefix}_nf={fingers} "
             f"{prefix}_ad={ad:g} {prefix}_as={as_:g} {prefix}_pd={pd:g} {prefix}_ps={ps:g}")
-
-
-def geometry_of(params="cells/switches/params.toml"):
-    """(device, finger width, length) of the nfet and the pfet of the switch cells."""
-    kinds = extract.read_fingers(params)
-    return tuple((kinds[kind].device, kinds[kind].width_um, kinds[kind].length_um) for kind in ("nfet", "pfet"))
 
 
 def simulated_loss(currents, r_nfet_ohm, r_pfet_ohm):
@@ -57,13 +52,14 @@ def simulated_loss(currents, r_nfet_ohm, r_pfet_ohm):
 def run(load, branch, process, corner, fingers, ratio, settings, geometry, folder):
     """Model conduction loss at n fingers against the kit-device bridge run from rest at the model's point.
 
-    geometry holds (device, finger width, length) of the nfet and the pfet."""
+    geometry holds (device, finger width, length, contact columns) of the nfet
+    and the pfet. Neither side has the layout's resistance."""
     pfets = pfet_fingers(fingers, ratio)
     model = losses(branch, process, fingers, pfets, settings)
     nfet, pfet = geometry
     lines = [f".param f0={model.f_hz:.9g} duty={model.duty:.9g} stop_period={math.floor(FROM_REST_S * model.f_hz)}",
-             device_lines("nfet", nfet[0], nfet[1], fingers, nfet[2]),
-             device_lines("pfet", pfet[0], pfet[1], pfets, pfet[2]),
+             device_lines("nfet", *nfet[:2], fingers, *nfet[2:]),
+             device_lines("pfet", *pfet[:2], pfets, *pfet[2:]),
              *load_lines(load)]
     result = spice.run(DECK, folder, corner, lines=lines)
     r_nfet = process.nfet.r_unit_ohm / fingers
@@ -72,11 +68,18 @@ def run(load, branch, process, corner, fingers, ratio, settings, geometry, folde
                       dict(result.figures))
 
 
+def compare(load_name, corner, fingers, folder, units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
+    """Model conduction loss against the kit-device bridge at one finger count on a tabled load."""
+    options, found, ratio = setup(units_path, settings_path, params)
+    geometry = geometry_of(params)
+    load = loads.resolve(load_name)
+    return run(load, branch_of(load), found[geometry[0][3]][corner.name], corner, fingers, ratio, options["settings"],
+               geometry, folder)
+
+
 # ---------------------------------------------------------------- command line
 
 def main(argv=None):
-    from .second_source import conduction_loss
-
     parser = argparse.ArgumentParser(prog="python -m gainbridge.sizing.conduction",
                                      description="Average and RMS current of each switch of the kit-device bridge.")
     parser.add_argument("--load", default="A")
@@ -87,11 +90,11 @@ def main(argv=None):
     if arguments.fingers < 1:
         parser.error("--fingers must be at least 1")
     try:
-        corners = spice.read_corners("signoff/bridge.limits.toml")
+        corners = spice.read_corners(LIMITS)
         if arguments.corner not in corners:
-            raise spice.SpiceError(f"no corner {arguments.corner} in signoff/bridge.limits.toml")
-        found = conduction_loss(arguments.load, corners[arguments.corner], arguments.fingers, Path(arguments.folder))
-    except (spice.SpiceError, extract.ExtractError) as problem:
+            raise spice.SpiceError(f"no corner {arguments.corner} in {LIMITS}")
+        found = compare(arguments.load, corners[arguments.corner], arguments.fingers, Path(arguments.folder))
+    except (spice.SpiceError, extract.ExtractError, loads.LoadError) as problem:
         print(f"conduction: {problem}", file=sys.stderr)
         return 2
     for name in SWITCHES:
