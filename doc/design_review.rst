@@ -95,10 +95,12 @@ them, are given in the table below.
      - A DC deck on the extracted netlist against the schematic, and the
        ss_hot efficiency compared between "c" and "rc".
      - Partly run. The DC deck (benches/path_resistance.sp) finds that the
-       switch cells add 0.128 ohm and 0.186 ohm at the block's size (0.117
-       ohm and 0.173 ohm at the probe size), and on the stand-in "c" reads
-       97.36% against 96.77% with "rc" at ss_hot, so the metal costs 0.59
-       points. The project row on the stage's path is not built.
+       re-sized switch cells (114 and 206 fingers, two contact columns) add
+       0.071 ohm and 0.107 ohm at their one-point labels, and 0.054 ohm and
+       0.076 ohm with their buses taken along their length (sizing report,
+       section 9). On the stand-in "c" reads 97.36% against 96.77% with "rc"
+       at ss_hot, so the metal costs 0.59 points. The project row on the
+       stage's path is not built.
    * - R4
      - At 20 µm fingers the four switches hold 1,400 fingers, not 700. A bare
        1,400-finger bridge runs at 22.6 CPU-s per simulated µs plus 37 s of
@@ -360,7 +362,14 @@ is marked covered only where its test or run has been done in full.
        count, the contact columns and the bus strapping together.
      - The path-resistance deck on the full rc netlist of the re-sized cells
        and of the stage.
-     - S2_STATUS
+     - Partly covered. The sizing tool now takes the cells' contact and
+       metal resistance and a 0.020 Ω routing budget, and chose 114 and 206
+       fingers with two contact columns (sizing report, section 9). On the
+       full rc netlist the cells add 0.071 Ω and 0.107 Ω at their one-point
+       labels (``make``) and 0.054 Ω and 0.076 Ω with their buses taken along
+       their length (``make breakdown``), which with the routing budget gives
+       0.1498 Ω. The row holds only if the top layout joins every bus along
+       its length within 0.020 Ω; the deck on the stage comes in unit 3.
    * - S3
      - In the simultaneous, 3 ns and glitch cases the leg starts all-off, so
        no gate turns off, and both gates rising together would print a large
