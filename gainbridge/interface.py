@@ -271,11 +271,12 @@ def report_rows(folder, columns):
         name = run.name
         key = name.split("_sample_")[0] + " samples" if "_sample_" in name else name
         groups.setdefault(key, []).append(read_log(run / "post.log"))
-    rows = []
+
     def order(key):
         corner, _, temp = key.partition("_temp_")
         return ("samples" in key, corner, float(temp) if temp else 0.0)
 
+    rows = []
     for key in sorted(groups, key=order):
         cells = [f"{key.replace('_temp_', ', ')} ({len(groups[key])})" if "samples" in key
                  else key.replace("_temp_", ", ") + " C"]
