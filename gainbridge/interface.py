@@ -74,6 +74,21 @@ def last_crossing(time, values, level, direction, start, stop, what, figures):
     return found[-1]
 
 
+def detector_threshold(time, ok, vlogic, half, direction, window, figure, figures):
+    """VLOGIC and the instant at which VLOGIC_OK last crosses half of VDD in the window.
+
+    With no crossing the VLOGIC at the window's end is returned with a note, and the instant is None."""
+    start, stop = window
+    moved = "fell" if direction == "fall" else "rose"
+    instant = last_crossing(time, ok, half, direction, start, stop, f"VLOGIC_OK for {figure}", figures)
+    if instant is None:
+        value = waveform.value_at(time, vlogic, stop)
+        end = "bottom" if direction == "fall" else "top"
+        figures.note(f"VLOGIC_OK never {moved} in its window; {figure} is printed as the {end}, {value:.3g} V")
+        return value, None
+    return waveform.value_at(time, vlogic, instant), instant
+
+
 def ramp_figures(table):
     """Release, return, hysteresis, overwrite voltages and margins, departure and bias of the ramp bench.
 
@@ -91,24 +106,15 @@ def ramp_figures(table):
 
     # return on the slow fall
     fall_start, fall_stop = one_window(time, marker, FALL)
-    return_instant = last_crossing(time, ok, half, "fall", fall_start, fall_stop, "VLOGIC_OK on the fall", figures)
-    if return_instant is None:
-        returned = waveform.value_at(time, vlogic, fall_stop)
-        figures.note(f"VLOGIC_OK did not fall while VLOGIC fell; return_v is printed as the bottom, {returned:.3g} V")
-    else:
-        returned = waveform.value_at(time, vlogic, return_instant)
+    returned, return_instant = detector_threshold(time, ok, vlogic, half, "fall", (fall_start, fall_stop),
+                                                  "return_v", figures)
     figures.add("return_v", returned)
 
     # release and overwrites on each rising ramp
     releases, release_instants = {}, {}
     for code in (FIRST_RISE, SECOND_RISE):
         start, stop = one_window(time, marker, code)
-        instant = last_crossing(time, ok, half, "rise", start, stop, f"VLOGIC_OK on ramp {code}", figures)
-        if instant is None:
-            release = waveform.value_at(time, vlogic, stop)
-            figures.note(f"VLOGIC_OK did not rise on ramp {code}; release_v is printed as the top, {release:.3g} V")
-        else:
-            release = waveform.value_at(time, vlogic, instant)
+        release, instant = detector_threshold(time, ok, vlogic, half, "rise", (start, stop), "release_v", figures)
         figures.add("release_v", release)
         releases[code], release_instants[code] = release, instant
         for name, column in SHIFTER_OUTPUTS.items():
