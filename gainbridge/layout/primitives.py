@@ -6,8 +6,8 @@ import sys
 
 from .draw import Canvas, LayoutError
 from .mos import MosArray
-from .rings import collector_ring, tap_ring, thick_oxide, well
-from .views import command, entry_values, read_table, ring_label, subcircuit
+from .rings import collector_ring, tap_ring, well
+from .views import Generator, entry_values, finish, read_table, ring_label
 
 CELLS = {
     "ring_p":         {"polarity": "n", "rings": "p",         "ports": ["D", "G", "S", "VSS"]},
@@ -61,28 +61,14 @@ def build(cell, array):
             _, collector = collector_ring(canvas, ring)
             supplies["VDD"] = ring_label(collector)
 
-    thick_oxide(canvas)
-    for name, (metal, x, y) in {**ports, **supplies}.items():
-        canvas.label(metal, name, x, y)
-    return canvas
+    return finish(canvas, {**ports, **supplies})
 
 
-# ---------------------------------------------------------------- schematic
+# ---------------------------------------------------------------- views and command line
 
-def schematic(cell, array, source):
-    return subcircuit(cell, CELLS[cell]["ports"], array, "gainbridge.layout.primitives", source)
-
-
-# ---------------------------------------------------------------- command line
-
-def make(cell, params):
-    array = read_params(params)[cell]
-    return build(cell, array), schematic(cell, array, params), array.note()
-
-
-def main(argv=None):
-    return command(argv, "python -m gainbridge.layout.primitives", "Write a primitive test cell's GDS and SPICE schematic.",
-                   CELLS, "cells/primitives/params.toml", make)
+GENERATOR = Generator("gainbridge.layout.primitives", "Write a primitive test cell's GDS and SPICE schematic.",
+                      CELLS, "cells/primitives/params.toml", read_params, build)
+schematic, main = GENERATOR.schematic, GENERATOR.main
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ from dataclasses import replace
 
 from .draw import Canvas, LayoutError
 from .mos import MosArray
-from .rings import collector_ring, tap_ring, thick_oxide, well
+from .rings import collector_ring, tap_ring, well
 from .tech import GRID
-from .views import command, entry_values, read_table, ring_label, subcircuit
+from .views import Generator, entry_values, finish, read_table, ring_label
 
 CELLS = {
     "switch_n": {"polarity": "n", "ports": ["D", "G", "S", "VSS", "VDD"]},
@@ -75,28 +75,14 @@ def build(cell, array):
     # buses over the rings, out to the wells' edge, so the cell keeps its size
     reach = min(outer.top - array.finger_width, -outer.bottom)
     ports = replace(array, bus_reach=round(math.floor(reach / GRID + 1e-6) * GRID, 3)).draw(canvas)
-    thick_oxide(canvas)
-    for name, (metal, x, y) in {**ports, **supplies}.items():
-        canvas.label(metal, name, x, y)
-    return canvas
+    return finish(canvas, {**ports, **supplies})
 
 
-# ---------------------------------------------------------------- schematic
+# ---------------------------------------------------------------- views and command line
 
-def schematic(cell, array, source):
-    return subcircuit(cell, CELLS[cell]["ports"], array, "gainbridge.layout.switch", source)
-
-
-# ---------------------------------------------------------------- command line
-
-def make(cell, params):
-    array = read_params(params)[cell]
-    return build(cell, array), schematic(cell, array, params), array.note()
-
-
-def main(argv=None):
-    return command(argv, "python -m gainbridge.layout.switch", "Write a power switch cell's GDS and SPICE schematic.",
-                   CELLS, "cells/switches/params.toml", make)
+GENERATOR = Generator("gainbridge.layout.switch", "Write a power switch cell's GDS and SPICE schematic.",
+                      CELLS, "cells/switches/params.toml", read_params, build)
+schematic, main = GENERATOR.schematic, GENERATOR.main
 
 
 if __name__ == "__main__":

@@ -6,9 +6,12 @@ import argparse
 import math
 import os
 import sys
+from collections.abc import Callable
+from dataclasses import dataclass
 
 from ..tomlfile import load
 from .draw import LayoutError
+from .rings import thick_oxide
 from .tech import snap
 
 
@@ -47,6 +50,14 @@ def ring_label(outer):
     return "met1", snap((outer.left + outer.right) / 2), snap(outer.bottom + 0.3)
 
 
+def finish(canvas, ports):
+    """Thick oxide over the cell and a label at each port; the canvas back."""
+    thick_oxide(canvas)
+    for name, (metal, x, y) in ports.items():
+        canvas.label(metal, name, x, y)
+    return canvas
+
+
 def subcircuit(cell, ports, array, generator, source):
     """SPICE subcircuit with one kit device per finger and its drawn junctions, as the layout draws them."""
     body = "VSS" if array.kind == "n" else "VDD"
@@ -83,3 +94,24 @@ def command(argv, prog, description, cells, params, make):
     with open(options.spice, "w") as handle:
         handle.write(text)
     return 0
+
+
+@dataclass(frozen=True)
+class Generator:
+    """A generator of MosArray cells: its parameter reader, its layout and one kit device per finger."""
+    module: str
+    description: str
+    cells: dict
+    params: str
+    read_params: Callable
+    build: Callable
+
+    def schematic(self, cell, array, source):
+        return subcircuit(cell, self.cells[cell]["ports"], array, self.module, source)
+
+    def make(self, cell, path):
+        array = self.read_params(path)[cell]
+        return self.build(cell, array), self.schematic(cell, array, path), array.note()
+
+    def main(self, argv=None):
+        return command(argv, f"python -m {self.module}", self.description, self.cells, self.params, self.make)
