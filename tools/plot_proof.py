@@ -6,12 +6,8 @@
 import argparse
 import csv
 import sys
-from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import finger_figure
 
 
 def read(path):
@@ -33,7 +29,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/figures/proof_efficiency.png")
     arguments = parser.parse_args(argv)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = finger_figure.axes()
     for index, path in enumerate(arguments.csv):
         name, rows = read(path)
         fingers, predicted, simulated = zip(*rows)
@@ -41,16 +37,8 @@ def main(argv=None):
         axes.plot(fingers, predicted, "-", color=colour, linewidth=1, label=f"{name}, model")
         axes.plot(fingers, simulated, "o", color=colour, markersize=4, label=f"{name}, ngspice")
 
-    axes.set_xscale("log")
-    axes.set_xlabel("nfet fingers per low-side switch (40 um)")
-    axes.set_ylabel("efficiency with gate drive at tt (%)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=3, loc="lower center")
-    axes.set_title("Sizing proof: loss model against the ngspice sweep", fontsize=9)
-    figure.tight_layout()
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.out, metadata={"Software": None})
-    print(arguments.out)
+    finger_figure.save(figure, axes, "efficiency with gate drive at tt (%)",
+                       "Sizing proof: loss model against the ngspice sweep", 3, arguments.out)
     return 0
 
 

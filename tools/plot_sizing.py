@@ -7,10 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
+import finger_figure
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from gainbridge.sizing.__main__ import sizing  # noqa: E402
@@ -27,7 +24,7 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/figures/sizing_efficiency.png")
     arguments = parser.parse_args(argv)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = finger_figure.axes()
     for index, name in enumerate(arguments.loads):
         result, options = sizing(name, arguments.units, arguments.settings)
         colour = f"C{index}"
@@ -41,15 +38,8 @@ def main(argv=None):
     axes.set_xscale("log")
     axes.set_xlim(10, 4000)
     axes.set_ylim(90, 99)
-    axes.set_xlabel("nfet fingers per low-side switch (40 um)")
-    axes.set_ylabel("predicted efficiency (%)")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, ncol=2, loc="lower center")
-    axes.set_title("Loss model: circles are optima, squares the block at ss_hot", fontsize=9)
-    figure.tight_layout()
-    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(arguments.out, metadata={"Software": None})
-    print(arguments.out)
+    finger_figure.save(figure, axes, "predicted efficiency (%)",
+                       "Loss model: circles are optima, squares the block at ss_hot", 2, arguments.out)
     return 0
 
 
