@@ -133,13 +133,16 @@ sizing-figure: $(UNIT_FINGER) cells/switches/sizing.toml | $(VENV)/ready
 
 # A miss (exit 1) is reported and the target goes on; a run that cannot be
 # judged (exit 2) stops it.
+# The per-finger run takes the block's nfet count from the parameter file.
 PROOF := build/proof
+BLOCK_FINGERS = $(shell $(PY) -m gainbridge.sizing.inputs switch_n --params $(PARAMS))
 
 proof: $(UNIT_FINGER) models | $(VENV)/ready
+	test -n "$(BLOCK_FINGERS)" || { echo "proof: no finger count could be read from $(PARAMS)"; exit 1; }
 	rm -rf $(PROOF) && mkdir -p $(PROOF)
 	/usr/bin/time -o $(PROOF)/time.txt -f "%e s wall, %U s user, %S s system" sh -c '\
 	    for load in A D F; do \
-	        case $$load in A) more="--turn-on --per-finger 114";; *) more="";; esac; \
+	        case $$load in A) more="--turn-on --per-finger $(BLOCK_FINGERS)";; *) more="";; esac; \
 	        $(PY) -m gainbridge.sizing.proof --load $$load --block $$more --folder $(PROOF)/runs/$$load \
 	            --csv $(PROOF)/$$load.csv > $(PROOF)/$$load.txt; status=$$?; \
 	        [ $$status -le 1 ] || exit $$status; \

@@ -3,13 +3,16 @@
 # ============================================================================
 
 import math
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 from conftest import run_changed
 from gainbridge import spice
-from gainbridge.sizing import proof
+from gainbridge.sizing import inputs, proof
 
 SWEEP_CASE = Path("tests/cases/sweep_measure/synthetic.sp")
 TURN_ON_CASE = "tests/cases/turn_on/delayed.sp"
@@ -154,6 +157,34 @@ def test_missing_ngspice_exits_2(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert proof.main(["--load", "A", "--short", "--folder", str(tmp_path / "runs")]) == 2
     assert "ngspice" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------- the block's count on the proof's command line
+
+def proof_recipe(params):
+    """The recipe of make proof as make would run it with another parameter file, nothing run."""
+    done = subprocess.run(["make", "--no-print-directory", "-n", "proof", f"PARAMS={params}", f"PY={sys.executable}"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return done.stdout
+
+
+def test_the_proof_takes_the_count_of_a_copied_parameter_file(tmp_path):
+    text = Path(inputs.PARAMS).read_text()
+    changed, count = re.subn(r"(?m)^(fingers\s*=\s*)114\b", r"\g<1>57", text, count=1)
+    assert count == 1, "switch_n no longer has 114 fingers in the parameter file"
+    (tmp_path / "params.toml").write_text(changed)
+    recipe = proof_recipe(tmp_path / "params.toml")
+    assert "--per-finger 57" in recipe and "--per-finger 114" not in recipe
+    assert "--per-finger 114" in proof_recipe(inputs.PARAMS)
+
+
+def test_a_garbled_parameter_file_gives_no_count(tmp_path, capsys):
+    (tmp_path / "params.toml").write_text(Path(inputs.PARAMS).read_text().replace("fingers         = 114",
+                                                                                 "fingers         = many"))
+    assert inputs.main(["switch_n", "--params", str(tmp_path / "params.toml")]) == 2
+    assert capsys.readouterr().out == ""
+    assert '"" ||' in proof_recipe(tmp_path / "params.toml")
 
 
 # ---------------------------------------------------------------- switches with the layout's resistance

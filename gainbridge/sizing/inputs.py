@@ -2,6 +2,8 @@
 # inputs.py     model inputs shared by the sizing tools
 # ============================================================================
 
+import argparse
+import sys
 from dataclasses import replace
 
 from ..layout.draw import LayoutError
@@ -48,3 +50,22 @@ def setup(units_path=UNITS, settings_path=SETTINGS, params=PARAMS):
 
 def branch_of(load):
     return Branch(load.c0_f, load.cs_f, load.ls_h, load.rs_ohm)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m gainbridge.sizing.inputs",
+                                     description="Print a switch cell's finger count from the parameter file.")
+    parser.add_argument("cell", choices=("switch_n", "switch_p"))
+    parser.add_argument("--params", default=PARAMS)
+    arguments = parser.parse_args(argv)
+    try:
+        array = read_params(arguments.params)[arguments.cell]
+    except LayoutError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 2
+    print(array.fingers)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
