@@ -235,11 +235,14 @@ test: schematics | $(VENV)/ready
 # ---------------------------------------------------------------- crossings (not run by CI)
 
 # The interface benches at the process-temperature crossings that no corner
-# reaches, judged by the interface rows of signoff/bridge.toml.
+# reaches, and the ramp bench over its 40 samples at each, judged by the
+# interface rows of signoff/bridge.toml. A sample outside a row fails it.
 .PHONY: crossings
 
+JOBS ?= $(shell nproc)
+
 crossings: schematics | $(VENV)/ready
-	$(PY) -m gainbridge.crossings --jobs 4 --folder build/crossings
+	$(PY) -m gainbridge.crossings --jobs $(JOBS) --folder build/crossings
 
 # ---------------------------------------------------------------- stand-in timing (not run by CI)
 

@@ -14,14 +14,20 @@ from .tomlfile import load
 
 # ---------------------------------------------------------------- cases
 
-# The crossings that no corner of the specification reaches. VLOGIC goes with
-# the low or high end of VDD's range unless the case names it.
+# The crossings that no corner of the specification reaches, each run plain
+# and over the mismatch samples. VLOGIC is the low end of its range at each.
+# sf at 4.5 V and 125 C gives the lowest release of the whole range of
+# process, supply and temperature in a DC sweep of the detector.
 CASES = (
     spice.Corner("ss_cold_low", "ss", 4.5, -40, (("vlogic", 1.62),)),
     spice.Corner("ff_hot_low", "ff", 4.5, 125, (("vlogic", 1.62),)),
     spice.Corner("sf_cold", "sf", 5.5, -40, (("vlogic", 1.62),)),
     spice.Corner("fs_cold", "fs", 5.5, -40, (("vlogic", 1.62),)),
+    spice.Corner("sf_hot_low", "sf", 4.5, 125, (("vlogic", 1.62),)),
 )
+
+# fixed seeds 1 to SAMPLES, as signoff draws a row's samples
+SAMPLES = 40
 
 
 @dataclass(frozen=True)
@@ -57,12 +63,12 @@ class Row:
     high: float
 
 
-def read_rows(path, cell):
-    """The rows of a sign-off configuration that hold the given cell at corners, without mismatch samples."""
+def read_rows(path, cell, sampled=False):
+    """The rows of a sign-off configuration that hold the given cell, at corners or, sampled, over samples."""
     table = load(path, "sign-off configuration", spice.SpiceError)
     rows = []
     for entry in table.get("spec", []):
-        if entry.get("cell") != cell or "samples" in entry:
+        if entry.get("cell") != cell or ("samples" in entry) != sampled:
             continue
         try:
             bench, figure = str(entry["figure"]).split(".")
@@ -74,8 +80,26 @@ def read_rows(path, cell):
         if math.isinf(low) and math.isinf(high):
             raise spice.SpiceError(f"row {entry['name']} of {path} has neither min nor max")
     if not rows:
-        raise spice.SpiceError(f"{path} holds no row of cell {cell}")
+        kind = "sampled row" if sampled else "row"
+        raise spice.SpiceError(f"{path} holds no {kind} of cell {cell}")
     return rows
+
+
+def windowed(row):
+    return math.isfinite(row.low) and math.isfinite(row.high)
+
+
+def near(row, value):
+    """Whether a value lies within a tenth of the row's window of one of its limits; a one-sided row has no window."""
+    return windowed(row) and min(value - row.low, row.high - value) < (row.high - row.low) / 10
+
+
+def sampled_benches(rows, sampled_rows):
+    """The benches run over the samples at every crossing: those that hold both a window and a sampled row."""
+    benches = {row.bench for row in rows if windowed(row)} & {row.bench for row in sampled_rows}
+    if not benches:
+        raise spice.SpiceError("no bench holds both a row with a window and a sampled row, so nothing is sampled")
+    return benches
 
 
 @dataclass(frozen=True)
@@ -101,17 +125,52 @@ def judge(row, values):
     return Verdict(row.name, worst, True, "")
 
 
+def judge_samples(row, samples):
+    """The row over every sample's values; a sample that printed no value of the figure is a miss."""
+    for seed, figures in samples:
+        if not figures.get(row.figure):
+            return Verdict(row.name, math.nan, False, f"sample {seed} printed no {row.figure}")
+    return judge(row, [value for _, figures in samples for value in figures.get(row.figure)])
+
+
+def spread(samples):
+    """{figure: (least, greatest)} over every sample's values."""
+    values = {}
+    for _, figures in samples:
+        for name, value in figures.values:
+            values.setdefault(name, []).append(value)
+    return {name: (min(found), max(found)) for name, found in values.items()}
+
+
 # ---------------------------------------------------------------- runs
 
 def run_case(job):
-    corner, bench, folder = job
-    spice.run(bench.deck, folder, corner, options="klu")
-    return corner.name, bench.name, bench.measure(Path(folder))
+    corner, bench, folder, seed = job
+    spice.run(bench.deck, folder, corner, seed=seed, options="klu")
+    return corner.name, bench.name, seed, bench.measure(Path(folder))
+
+
+def jobs_of(folder, benches):
+    """One plain run of each bench at each case, and the samples of the benches that sampled rows hold."""
+    jobs = []
+    for corner in CASES:
+        for bench in BENCHES:
+            jobs.append((corner, bench, folder / corner.name / bench.name, None))
+            if bench.name in benches:
+                jobs += [(corner, bench, folder / corner.name / f"{bench.name}_samples" / f"seed{seed:02d}", seed)
+                         for seed in range(1, SAMPLES + 1)]
+    return jobs
+
+
+def verdict_line(row, verdict, where):
+    return (f"{row.name:34s} {row.bench}.{row.figure:22s} {verdict.worst:10.4g}  "
+            f"{'met' if verdict.met else 'MISSED: ' + verdict.reason}{where}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gainbridge.crossings",
-                                     description="The interface benches at the crossings, judged by the rows.")
+                                     description="The interface benches at the crossings, plain and over the "
+                                                 "mismatch samples, judged by the rows.")
     parser.add_argument("--config", default="signoff/bridge.toml")
     parser.add_argument("--cell", default="interface")
     parser.add_argument("--folder", default="build/crossings")
@@ -119,33 +178,51 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = read_rows(arguments.config, arguments.cell)
-        jobs = [(corner, bench, Path(arguments.folder) / corner.name / bench.name)
-                for corner in CASES for bench in BENCHES]
+        sampled_rows = read_rows(arguments.config, arguments.cell, sampled=True)
+        benches = sampled_benches(rows, sampled_rows)
+        sampled_rows = [row for row in sampled_rows if row.bench in benches]
+        jobs = jobs_of(Path(arguments.folder), benches)
         with ProcessPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(run_case, jobs))
     except spice.SpiceError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 2
 
-    missed = 0
+    missed = checks = 0
     lines = []
     for corner in CASES:
-        found = {bench: figures for name, bench, figures in results if name == corner.name}
+        plain = {bench: figures for name, bench, seed, figures in results if name == corner.name and seed is None}
         lines.append(f"== {corner.name}: {corner.process}, VDD {corner.vdd:g} V, "
                      f"VLOGIC {dict(corner.params)['vlogic']:g} V, {corner.temp:g} C")
         for row in rows:
-            figures = found.get(row.bench)
+            figures = plain.get(row.bench)
             verdict = judge(row, figures.get(row.figure) if figures else [])
             missed += not verdict.met
-            lines.append(f"{row.name:26s} {row.bench}.{row.figure:22s} {verdict.worst:10.4g}  "
-                         f"{'met' if verdict.met else 'MISSED: ' + verdict.reason}")
-        for bench, figures in found.items():
+            checks += 1
+            close = verdict.met and near(row, verdict.worst)
+            lines.append(verdict_line(row, verdict, "  (within a tenth of the window)" if close else ""))
+        for bench, figures in plain.items():
             lines += [f"note: {bench}: {text}" for text in figures.notes]
+
+        lines.append(f"-- {corner.name}, {SAMPLES} mismatch samples (seeds 1 to {SAMPLES})")
+        for row in sampled_rows:
+            samples = [(seed, figures) for name, bench, seed, figures in results
+                       if name == corner.name and bench == row.bench and seed is not None]
+            verdict = judge_samples(row, samples)
+            missed += not verdict.met
+            checks += 1
+            lines.append(verdict_line(row, verdict, ""))
+        for bench in sorted(benches):
+            samples = [(seed, figures) for name, found, seed, figures in results
+                       if name == corner.name and found == bench and seed is not None]
+            for figure, (least, greatest) in sorted(spread(samples).items()):
+                lines.append(f"range {bench}.{figure:22s} {least:10.4g} to {greatest:.4g}")
+            lines += [f"note: {bench} sample {seed}: {text}" for seed, figures in samples for text in figures.notes]
     report = "\n".join(lines) + "\n"
     Path(arguments.folder).mkdir(parents=True, exist_ok=True)
     (Path(arguments.folder) / "report.txt").write_text(report)
     print(report, end="")
-    print(f"{missed} of {len(rows) * len(CASES)} row checks missed")
+    print(f"{missed} of {checks} row checks missed")
     return 1 if missed else 0
 
 

@@ -4,6 +4,7 @@
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -267,25 +268,40 @@ def read_log(path):
     return figures
 
 
+CONDITION = re.compile(r"_([a-z][a-z0-9]*)_(-?\d+(?:\.\d+)?)$")
+UNITS = {"temp": "{:g} C", "vdd": "VDD {:g} V", "vlogic": "VLOGIC {:g} V"}
+
+
+def run_key(name):
+    """(corner, ((condition, value), ...), sampled) of a signoff run folder such as ff_cold_temp_125_vdd_4.5_sample_3."""
+    sampled = re.search(r"_sample_\d+$", name)
+    if sampled:
+        name = name[:sampled.start()]
+    conditions = []
+    while match := CONDITION.search(name):
+        conditions.insert(0, (match[1], float(match[2])))
+        name = name[:match.start()]
+    return name, tuple(conditions), bool(sampled)
+
+
+def run_label(key, count):
+    corner, conditions, sampled = key
+    words = [corner] + [UNITS.get(name, name + " {:g}").format(value) for name, value in conditions]
+    return ", ".join(words) + (f", {count} sample{'s' * (count != 1)}" if sampled else "")
+
+
 def report_rows(folder, columns):
-    """One row a corner run and one for all mismatch samples together, each with its columns' extremes."""
+    """One row a corner run and one for each group of mismatch samples, each with its columns' extremes."""
     runs = sorted(path for path in Path(folder).iterdir() if (path / "post.log").is_file())
     if not runs:
         raise SpiceError(f"{folder} holds no run with a post.log")
     groups = {}
     for run in runs:
-        name = run.name
-        key = name.split("_sample_")[0] + " samples" if "_sample_" in name else name
-        groups.setdefault(key, []).append(read_log(run / "post.log"))
-
-    def order(key):
-        corner, _, temp = key.partition("_temp_")
-        return ("samples" in key, corner, float(temp) if temp else 0.0)
+        groups.setdefault(run_key(run.name), []).append(read_log(run / "post.log"))
 
     rows = []
-    for key in sorted(groups, key=order):
-        cells = [f"{key.replace('_temp_', ', ')} ({len(groups[key])})" if "samples" in key
-                 else key.replace("_temp_", ", ") + " C"]
+    for key in sorted(groups, key=lambda key: (key[2], key[0], key[1])):
+        cells = [run_label(key, len(groups[key]))]
         for name, _, low, high, form in columns:
             values = [value for figures in groups[key] for value in figures.get(name, [])]
             if not values:

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from gainbridge import crossings, spice
+from gainbridge.interface import Figures
 
 CASES = Path("tests/cases/crossings")
 WINDOW = crossings.Row("window", "ramp", "release_v", 1.0, 1.4)
@@ -27,6 +28,31 @@ def test_rows_of_the_cell_without_samples():
 def test_the_project_configuration_has_interface_rows():
     rows = crossings.read_rows("signoff/bridge.toml", "interface")
     assert {row.bench for row in rows} == {"ramp", "shifter"}
+
+
+def test_sampled_rows_of_the_cell():
+    rows = crossings.read_rows(CASES / "rows.toml", "interface", sampled=True)
+    assert rows == [crossings.Row("window_mismatch", "ramp", "release_v", 1.0, 1.4)]
+
+
+def test_the_project_samples_the_ramp_bench_at_the_crossings():
+    rows = crossings.read_rows("signoff/bridge.toml", "interface")
+    sampled = crossings.read_rows("signoff/bridge.toml", "interface", sampled=True)
+    assert crossings.sampled_benches(rows, sampled) == {"ramp"}
+
+
+def test_no_bench_with_a_window_and_samples_fails():
+    with pytest.raises(spice.SpiceError, match="nothing is sampled"):
+        crossings.sampled_benches([CEILING], [crossings.Row("edge_mismatch", "shifter", "edge_pct", -math.inf, 2.0)])
+
+
+def test_every_sample_of_every_sampled_bench_has_its_own_folder(tmp_path):
+    jobs = crossings.jobs_of(tmp_path, {"ramp"})
+    sampled = [job for job in jobs if job[3] is not None]
+    assert len(sampled) == len(crossings.CASES) * crossings.SAMPLES
+    assert {job[1].name for job in sampled} == {"ramp"}
+    assert len({job[2] for job in jobs}) == len(jobs)
+    assert sorted({job[3] for job in sampled}) == list(range(1, crossings.SAMPLES + 1))
 
 
 @pytest.mark.parametrize("name", ["no_bound.toml", "garbled_figure.toml", "missing.toml"])
@@ -68,3 +94,59 @@ def test_worst_of_a_floor_is_the_least(values):
 def test_no_value_is_a_miss():
     verdict = crossings.judge(CEILING, [])
     assert not verdict.met and "no value" in verdict.reason
+
+
+# ---------------------------------------------------------------- a tenth of the window
+
+@pytest.mark.parametrize("value, close", [
+    (1.039, True), (1.041, False), (1.359, False), (1.361, True), (0.99, True), (1.2, False)])
+def test_a_tenth_of_the_window_from_either_limit(value, close):
+    assert crossings.near(WINDOW, value) is close
+
+
+def test_a_one_sided_row_has_no_window():
+    assert not crossings.near(FLOOR, 40.5) and not crossings.near(CEILING, 1.99)
+
+
+# ---------------------------------------------------------------- samples
+
+def sample(seed, *values, figure="release_v"):
+    figures = Figures()
+    for value in values:
+        figures.add(figure, value)
+    return seed, figures
+
+
+@pytest.mark.parametrize("value, met", [(0.999, False), (1.001, True), (1.399, True), (1.401, False)])
+def test_one_sample_just_either_side_of_each_edge(value, met):
+    verdict = crossings.judge_samples(WINDOW, [sample(1, 1.2, 1.21), sample(2, value, 1.2)])
+    assert verdict.met is met and verdict.worst == value
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_of_two_samples_in_either_order(order):
+    samples = [sample(1, 1.30), sample(2, 1.03)]
+    assert crossings.judge_samples(WINDOW, [samples[index] for index in order]).worst == 1.03
+
+
+def test_a_sample_without_the_figure_is_a_miss():
+    verdict = crossings.judge_samples(WINDOW, [sample(1, 1.2), sample(7, 45.0, figure="hysteresis_mv")])
+    assert not verdict.met and "sample 7" in verdict.reason
+
+
+def test_no_sample_is_a_miss():
+    assert not crossings.judge_samples(WINDOW, []).met
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_spread_over_samples_in_either_order(order):
+    samples = [sample(1, 1.25, 1.26), sample(2, 1.18)]
+    assert crossings.spread([samples[index] for index in order]) == {"release_v": (1.18, 1.26)}
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(marker)\n0 1\n", "garbled\n"])
+def test_a_missing_or_garbled_sample_run_fails(tmp_path, text):
+    if text is not None:
+        (tmp_path / "ramp.data").write_text(text)
+    with pytest.raises(spice.SpiceError):
+        crossings.ramp(tmp_path)

@@ -21,7 +21,7 @@ def runs(folder, logs):
 def test_samples_give_their_range_in_either_order(tmp_path, first, second):
     folder = runs(tmp_path, {"tt_sample_1": f"release_v = {first}\noverwrite_margin_mv = 400\n",
                              "tt_sample_2": f"release_v = {second}\noverwrite_margin_mv = 390\n"})
-    assert interface.report_rows(folder, COLUMNS) == [["tt samples (2)", "1.100 to 1.200", "390"]]
+    assert interface.report_rows(folder, COLUMNS) == [["tt, 2 samples", "1.100 to 1.200", "390"]]
 
 
 def test_corner_runs_come_by_temperature(tmp_path):
@@ -32,6 +32,25 @@ def test_corner_runs_come_by_temperature(tmp_path):
     assert [row[0] for row in rows] == ["tt, -40 C", "tt, 27 C", "tt, 125 C"]
     assert rows[0][1:] == ["1.260", "withheld"]
     assert rows[2][1] == "1.080 to 1.090"
+
+
+def test_samples_under_moved_conditions_stand_apart(tmp_path):
+    folder = runs(tmp_path, {"tt_sample_1": "release_v = 1.19\n",
+                             "ff_cold_temp_125_vdd_4.5_vlogic_1.62_sample_1": "release_v = 1.06\n",
+                             "ff_cold_temp_125_vdd_4.5_vlogic_1.62_sample_2": "release_v = 1.07\n",
+                             "ff_cold_temp_125": "release_v = 1.10\n"})
+    assert interface.report_rows(folder, COLUMNS) == [
+        ["ff_cold, 125 C", "1.100", "withheld"],
+        ["ff_cold, 125 C, VDD 4.5 V, VLOGIC 1.62 V, 2 samples", "1.060 to 1.070", "withheld"],
+        ["tt, 1 sample", "1.190", "withheld"]]
+
+
+@pytest.mark.parametrize("name, key", [
+    ("ss_hot_temp_-40", ("ss_hot", (("temp", -40.0),), False)),
+    ("tt_sample_12", ("tt", (), True)),
+    ("ff_cold_temp_125_vdd_4.5_vlogic_1.62_sample_3", ("ff_cold", (("temp", 125.0), ("vdd", 4.5), ("vlogic", 1.62)), True))])
+def test_run_folder_names(name, key):
+    assert interface.run_key(name) == key
 
 
 def test_no_run_or_a_garbled_value_fails(tmp_path, capsys):
