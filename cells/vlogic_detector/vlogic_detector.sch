@@ -198,15 +198,24 @@ N 630 -200 610 -200 {lab=hy}
 C {lab_pin.sym} 610 -200 0 0 {name=p87 sig_type=std_logic lab=hy}
 N 670 -200 700 -200 {lab=VDD}
 C {lab_pin.sym} 700 -200 0 1 {name=p88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 200 0 0 {name=M22 W=0.42 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 200 0 0 {name=M22 W=1.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 N 670 170 670 150 {lab=x}
 C {lab_pin.sym} 670 150 0 1 {name=p89 sig_type=std_logic lab=x}
-N 670 230 670 250 {lab=VSS}
-C {lab_pin.sym} 670 250 0 1 {name=p90 sig_type=std_logic lab=VSS}
+N 670 230 670 250 {lab=sn}
+C {lab_pin.sym} 670 250 0 1 {name=p90 sig_type=std_logic lab=sn}
 N 630 200 610 200 {lab=VLOGIC}
 C {lab_pin.sym} 610 200 0 0 {name=p91 sig_type=std_logic lab=VLOGIC}
 N 670 200 700 200 {lab=VSS}
 C {lab_pin.sym} 700 200 0 1 {name=p92 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 650 400 0 0 {name=M29 W=1.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+N 670 370 670 350 {lab=sn}
+C {lab_pin.sym} 670 350 0 1 {name=p117 sig_type=std_logic lab=sn}
+N 670 430 670 450 {lab=VSS}
+C {lab_pin.sym} 670 450 0 1 {name=p118 sig_type=std_logic lab=VSS}
+N 630 400 610 400 {lab=VLOGIC}
+C {lab_pin.sym} 610 400 0 0 {name=p119 sig_type=std_logic lab=VLOGIC}
+N 670 400 700 400 {lab=VSS}
+C {lab_pin.sym} 700 400 0 1 {name=p120 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 -200 0 0 {name=M23 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 N 920 -230 920 -250 {lab=VDD}
 C {lab_pin.sym} 920 -250 0 1 {name=p93 sig_type=std_logic lab=VDD}
