@@ -64,11 +64,13 @@ class Row:
 
 
 def read_rows(path, cell, sampled=False):
-    """The rows of a sign-off configuration that hold the given cell, at corners or, sampled, over samples."""
+    """The rows of a sign-off configuration that hold the given cell, at corners or, sampled, over samples.
+
+    A row that names its corners holds those corners alone, so no crossing is judged by it."""
     table = load(path, "sign-off configuration", spice.SpiceError)
     rows = []
     for entry in table.get("spec", []):
-        if entry.get("cell") != cell or ("samples" in entry) != sampled:
+        if entry.get("cell") != cell or ("samples" in entry) != sampled or "corners" in entry:
             continue
         try:
             bench, figure = str(entry["figure"]).split(".")

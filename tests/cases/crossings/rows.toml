@@ -1,5 +1,5 @@
 # ============================================================================
-# rows.toml     rows of two cells, one of them with samples
+# rows.toml     rows of two cells, some with samples or named corners
 # ============================================================================
 
 [[spec]]
@@ -15,6 +15,15 @@ figure  = "ramp.release_v"
 min     = 1.0
 max     = 1.4
 cell    = "interface"
+samples = 40
+
+[[spec]]
+name    = "window_at_one_corner"
+figure  = "ramp.release_v"
+min     = 1.0
+max     = 1.4
+cell    = "interface"
+corners = ["ff_cold"]
 samples = 40
 
 [[spec]]
