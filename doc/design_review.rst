@@ -28,8 +28,8 @@ load models, the class-DE operating-point solver, the switch sizing tool with
 its ngspice proof, the layout primitives' test cells and the geometry check are
 built and have their own reports. The 1.8-to-5 V interface (input stages,
 level shifters and the VLOGIC-absent detector) is drawn in xschem and meets
-its rows on the schematic at every corner, temperature and mismatch sample
-(interface datasheet). The rest of the stage, its benches, the interlock and
+its rows on the schematic at every corner, temperature and mismatch sample,
+and at five crossings with their samples (interface datasheet). The rest of the stage, its benches, the interlock and
 every layout beyond the switch cells are not built yet.
 
 2 Findings of the first review
@@ -132,12 +132,14 @@ them, are given in the table below.
      - The VLOGIC ramp bench at every corner and crossing, and the standby
        deck at ff at 27 °C and 125 °C.
      - Partly run. The ramp bench on the interface schematic gives releases
-       of 1.073 V to 1.267 V at the three corners at −40 °C, 27 °C and
-       125 °C, and 1.186 V to 1.201 V over 40 samples, with at least 310 mV
+       of 1.086 V to 1.316 V at the three corners at −40 °C, 27 °C and
+       125 °C, 1.218 V to 1.222 V over 40 samples at tt and 1.069 V to
+       1.074 V over 40 samples at ff, 4.5 V and 125 °C, with at least 301 mV
        above every shifter's overwrite voltage and a bias of at most
-       0.355 uA (``signoff run signoff/bridge.toml``). ``make crossings``
-       gives 1.005 V to 1.387 V at the crossings (interface datasheet). The
-       standby deck and the layout come later.
+       0.355 uA (``signoff run signoff/bridge.toml`` at commit af5e9c5).
+       ``make crossings`` gives 1.021 V to 1.380 V at five crossings and
+       their samples (commit 925feb7, interface datasheet). The standby deck
+       and the layout come later.
    * - R6
      - From all-off, PHA rising and PHB rising 3 ns later (or together, or a
        PHB glitch) each see the other gate off while it is still in its
@@ -296,9 +298,9 @@ for them.
        gainbridge:case:vlogic_return_stale_shifter.
      - built on the interface: the ramp bench latches EN and PHA high,
        drops VLOGIC, sets the inputs low and ramps slowly, and EN_H stays
-       within 2.7 mV of the EN-low state (row forced_state) while every
-       shifter overwrites 310 mV or more below the release (row
-       overwrite_below_release). Both outputs at VSS on the stage come with
+       within 1.6 mV of the EN-low state (row forced_state) while every
+       shifter overwrites 301 mV or more below the release at the corners
+       and 288 mV or more at the crossings (row overwrite_below_release). Both outputs at VSS on the stage come with
        the sequencing row; listed in signoff/pending
    * - 2
      - The merged-finger fallback netlist drops the metal resistance. In an
@@ -423,6 +425,65 @@ is marked covered only where its test or run has been done in full.
        temperatures.
      - Covered on the schematic. The row overwrite_below_release holds at
        the three corners at −40 °C, 27 °C and 125 °C and over 40 samples,
-       with at least 312 mV (ss_hot at −40 °C), and at the crossings with at
-       least 310 mV (``signoff run signoff/bridge.toml``, ``make
-       crossings``). It is rerun on the extracted interface in unit 4.
+       with at least 301 mV (ss_hot at −40 °C, ``signoff run
+       signoff/bridge.toml`` at commit af5e9c5), and at the five crossings
+       and their samples with at least 288 mV (``make crossings`` at commit
+       925feb7). It is rerun on the extracted interface in unit 4.
+
+5 Cases from the review of unit 1
+=================================
+
+Unit 1 (the re-size and the interface) was read against the architecture, and
+its figures were checked with the planning probes. Three cases were not
+covered by any row or run. None is a shown failure, and each is assigned to
+the unit that builds its part, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 20 20
+
+   * - No.
+     - Case
+     - Fix
+     - Unit and run
+     - Status
+   * - T1
+     - Only the VLOGIC ramp with VDD present was simulated. With VLOGIC
+       first, the shifters, the gating and the drivers pass through 1 V to
+       2 V of VDD in undefined states, and a leg of 114 and 206 fingers
+       conducts once both gates leave their off bands.
+     - The sequencing row also ramps VDD from 0 V with VLOGIC present, in
+       1 ms with EN low and in 10 us with EN low and with EN high and the
+       phases running. No leg may have both gates out of their off bands,
+       and the VDD current stays under 500 mA.
+     - Unit 2 (the sequencing bench on the stage schematic) and unit 4 (on
+       the merged netlist).
+     - Not covered. The gating, drivers and stage schematic come in unit 2.
+       Pending key gainbridge:case:vdd_ramp_with_vlogic.
+   * - T2
+     - The release came within 5 mV of 1.0 V at ff, 4.5 V and 125 °C and
+       within 13 mV of 1.4 V at fs, 5.5 V and −40 °C, while 40 samples at tt
+       spread it over 15 mV, so a part at a crossing could leave the window.
+     - Where a crossing comes within a tenth of a window of its limit, its
+       40 samples are run there too.
+     - The repair after unit 1 (``make crossings``), rerun on the extracted
+       interface in unit 4.
+     - Covered on the schematic. ``make crossings`` runs the ramp bench over
+       40 samples at every crossing. Before the repair one sample at ff,
+       4.5 V and 125 °C released at 0.9995 V. The detector's sense nfets
+       were then enlarged, and every sample of the five crossings now lies
+       between 1.021 V and 1.380 V (interface datasheet, section 6). The
+       samples at ff, 4.5 V and 125 °C are also the row
+       vlogic_release_crossing_mismatch of ``signoff run
+       signoff/bridge.toml``. The rerun on the extracted interface is listed
+       under gainbridge:study:crossings.
+   * - T3
+     - The loss model counts the driver chain as 30% over the switches' gate
+       charge, and the chosen size was picked by the path row, not by that
+       term.
+     - The drive bench's driver and shifter energy per period is compared
+       with the model's term at each corner, and the model takes the
+       measured share.
+     - Unit 2 (the drive bench), with the comparison in the sizing report.
+     - Not covered. The drive bench comes in unit 2. Pending key
+       gainbridge:case:driver_share.

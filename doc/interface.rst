@@ -89,8 +89,8 @@ device has L = 0.5 um unless the table says otherwise.
        inverter's output
      - W = 0.42
    * - vlogic_detector
-     - sense nfet, gate at VLOGIC
-     - W = 0.42, L = 10
+     - two sense nfets in series, gates at VLOGIC
+     - W = 1.6, L = 20 each
    * - vlogic_detector
      - first inverter
      - pfet and nfet W = 0.42, L = 1
@@ -101,7 +101,7 @@ device has L = 0.5 um unless the table says otherwise.
      - NAND of the shifted EN and VLOGIC_OK, and the EN_H inverter
      - NAND W = 2, inverter pfet W = 2 and nfet W = 1
 
-The interface holds 70 devices.
+The interface holds 71 devices.
 
 3 Operation
 ===========
@@ -117,19 +117,29 @@ so the output edges do not depend on the slow rise of the latch node.
 3.2 VLOGIC-absent detector
 --------------------------
 
-The sense nfet pulls its drain against the long pfet pull-up. With VLOGIC
+The sense nfets pull their drain against the long pfet pull-up. With VLOGIC
 absent the drain sits at VDD, VLOGIC_OK is low and EN_H is held low. The
-detector releases when the sense nfet sinks the pull-up current, and while it
+detector releases when the sense nfets sink the pull-up current, and while it
 is forced the bypass pfet shorts 6 of the 20 pull-up devices, so the release
 needs about 20/14 of the current that the return needs. This gives the
 hysteresis. With VLOGIC present the pull-up current flows through the sense
-nfet all the time, and it is the interface's only static current.
+nfets all the time, and it is the interface's only static current.
+
+The sense device is two 1.6/20 nfets in series, which has about the W/L of
+the single 0.42/10 device of the first design and 15 times its gate area. The
+release follows the sense device's threshold, and a narrow, short device's
+threshold moves further with process and mismatch. The larger pair cuts the
+release's difference between sf and fs at 5.5 V and −40 °C from 164 mV to
+110 mV, and its spread over the 40 samples at tt from 15 mV to 4 mV (sections
+5 and 6). The width sets the release's level and was chosen so that the
+lowest release of the crossings (sf, 4.5 V, 125 °C) and the highest (fs,
+5.5 V, −40 °C) lie equally far inside the window.
 
 The release voltage is set by an nfet pulling against a pfet with its full
 gate drive, which is also what sets the voltage at which a shifter overwrites
-a stale state. The detector's nfet works at a current density several times
-the shifter's, so over process, supply and temperature its release stays
-above every shifter's overwrite voltage by 310 mV or more (section 5).
+a stale state. The detector's nfets work at a current density several times
+the shifter's, so over process, supply and temperature the release stays
+above every shifter's overwrite voltage by 288 mV or more (sections 5 and 6).
 
 3.3 Stale states
 ----------------
@@ -175,7 +185,12 @@ each input edge to the output edge, both at half their supply, and the 10% to
 
 The project rows of the interface are given in the table below. Each runs at
 the three corners of the specification, at −40 °C, 27 °C and 125 °C at each
-corner, and over 40 fixed-seed mismatch samples at tt.
+corner, and over 40 fixed-seed mismatch samples at tt. The release is also
+held over 40 samples at ff, 4.5 V, VLOGIC 1.62 V and 125 °C (row
+vlogic_release_crossing_mismatch), which is the ff_cold corner with its
+supply and temperature moved. The other crossings of section 6 have no
+corner of their process in the specification and are judged by ``make
+crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -206,12 +221,12 @@ corner, and over 40 fixed-seed mismatch samples at tt.
 =========
 
 The figures of the ramp bench are given in the table below. Each is from
-``signoff run signoff/bridge.toml`` (the spec check of ``make``) and was
-tabulated by ``python -m gainbridge.interface report``. The corner's name
-gives its process and supplies (tt at 5.0 V and 1.8 V, ss_hot at 4.5 V and
-1.62 V, ff_cold at 5.5 V and 1.98 V), and the temperature follows it. A range
-covers the two rising ramps, or the 40 samples. Every row of section 4 is met
-on the schematic at every corner, temperature and sample.
+``signoff run signoff/bridge.toml`` (the spec check of ``make``) at commit
+af5e9c5 and was tabulated by ``python -m gainbridge.interface report``. The
+corner's name gives its process and supplies (tt at 5.0 V and 1.8 V, ss_hot
+at 4.5 V and 1.62 V, ff_cold at 5.5 V and 1.98 V), and the temperature
+follows it. A range covers the two rising ramps, or the 40 samples. Every row
+of section 4 is met on the schematic at every corner, temperature and sample.
 
 .. list-table::
    :header-rows: 1
@@ -224,78 +239,85 @@ on the schematic at every corner, temperature and sample.
      - Least margin (mV)
      - Bias (uA)
    * - tt, −40 °C
-     - 1.264
-     - 1.191
-     - 73
+     - 1.281 to 1.282
+     - 1.208
+     - 74
      - 0.892
-     - 372
+     - 389
      - 0.262
    * - tt, 27 °C
-     - 1.191
-     - 1.112
-     - 79
+     - 1.219 to 1.220
+     - 1.137
+     - 82
      - 0.789
-     - 402
+     - 430
      - 0.203
    * - tt, 125 °C
-     - 1.087 to 1.088
-     - 1.001
-     - 87
+     - 1.130
+     - 1.037
+     - 93
      - 0.626
-     - 461
+     - 503
      - 0.173
    * - ss_hot, −40 °C
-     - 1.258
-     - 1.189
-     - 69
+     - 1.247
+     - 1.179
+     - 68
      - 0.946
-     - 312
+     - 301
      - 0.185
    * - ss_hot, 27 °C
-     - 1.182 to 1.183
+     - 1.181 to 1.182
      - 1.106
      - 76
      - 0.844
      - 338
      - 0.144
    * - ss_hot, 125 °C
-     - 1.073
-     - 0.988
-     - 85
-     - 0.684
-     - 389
+     - 1.086
+     - 0.999
+     - 86
+     - 0.683
+     - 402
      - 0.118
    * - ff_cold, −40 °C
-     - 1.266 to 1.267
-     - 1.188
-     - 78
+     - 1.315 to 1.316
+     - 1.233
+     - 82
      - 0.835
-     - 431
+     - 481
      - 0.355
    * - ff_cold, 27 °C
-     - 1.198
-     - 1.114
-     - 84
+     - 1.257 to 1.258
+     - 1.168
+     - 90
      - 0.729
-     - 469
+     - 527
      - 0.275
    * - ff_cold, 125 °C
-     - 1.099
-     - 1.009
-     - 90
+     - 1.172 to 1.173
+     - 1.073
+     - 100
      - 0.565
-     - 534
+     - 608
      - 0.253
    * - tt, 40 samples
-     - 1.186 to 1.201
-     - 1.105 to 1.121
-     - 78 to 81
+     - 1.218 to 1.222
+     - 1.136 to 1.139
+     - 81 to 84
      - 0.801
-     - 392
+     - 419
      - 0.202 to 0.203
+   * - ff_cold at 4.5 V, VLOGIC 1.62 V and 125 °C, 40 samples
+     - 1.069 to 1.074
+     - 0.983 to 0.986
+     - 85 to 88
+     - 0.583
+     - 489
+     - 0.165 to 0.168
 
-The largest departure from the EN-low state is 2.7 mV, at ss_hot and 125 °C,
-and 1.1 mV over the samples. The bias is at most 0.355 uA, at ff_cold and
+The largest departure from the EN-low state is 1.6 mV, at tt and 27 °C, and
+1.3 mV over the samples. The bias is at most 0.355 uA, at ff_cold and
 −40 °C, and 0.275 uA and 0.253 uA at ff and 5.5 V at 27 °C and 125 °C.
 
 The figures of the shifter bench are given in the next table, from the same
@@ -354,57 +376,140 @@ after its shifter.
 6 Crossings
 ===========
 
-The crossings that no corner reaches were run once by ``make crossings``
-(``python -m gainbridge.crossings``), which runs both benches and judges every
-interface row without samples. The results are given in the table below, each
-the figure nearest its limit. Every case meets every row.
+The crossings that no corner reaches are run by ``make crossings``
+(``python -m gainbridge.crossings``). Each crossing takes VLOGIC at 1.62 V.
+Both benches run once at each crossing, and the ramp bench runs again over
+40 fixed-seed mismatch samples (seeds 1 to 40, each in its own run folder),
+because its release row has a window. The plain runs are judged by every
+interface row without samples, and the samples by the sampled rows of the
+ramp bench. A sample outside a row fails the target. The shifter bench is not
+sampled there, because its only row is a ceiling of 2%, and the crossings
+meet it at 0.212% or less.
+
+The crossings are those of the architecture (ss at 4.5 V and −40 °C, ff at
+4.5 V and 125 °C, and sf and fs at 5.5 V and −40 °C) and sf at 4.5 V and
+125 °C. The last combines the low supply, the hot end and the fast nfet,
+each of which lowers the release, and it gives the lowest release of the
+five. The interface holds no resistor or capacitor of the kit, so the
+crossings of passives against transistors give the same figures as the
+transistor crossings and are not run apart.
+
+The plain runs at commit 925feb7 are given in the table below, each the
+figure nearest its limit. Every crossing meets every row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Crossing
      - Release (V)
      - Hysteresis (mV)
      - Least margin (mV)
      - Bias (uA)
      - Edge (% of on-time)
-   * - ss, 4.5 V, VLOGIC 1.62 V, −40 °C
-     - 1.258
-     - 69
-     - 312
+   * - ss, 4.5 V, −40 °C
+     - 1.247
+     - 68
+     - 300
      - 0.185
      - 0.140
-   * - ff, 4.5 V, VLOGIC 1.62 V, 125 °C
-     - 1.005
-     - 78
-     - 434
+   * - ff, 4.5 V, 125 °C
+     - 1.071
+     - 87
+     - 500
      - 0.167
      - 0.198
-   * - sf, 5.5 V, VLOGIC 1.62 V, −40 °C
-     - 1.223
-     - 78
-     - 310
+   * - sf, 5.5 V, −40 °C
+     - 1.267
+     - 79
+     - 355
      - 0.308
      - 0.128
-   * - fs, 5.5 V, VLOGIC 1.62 V, −40 °C
-     - 1.387
-     - 77
-     - 393
+   * - fs, 5.5 V, −40 °C
+     - 1.377
+     - 79
+     - 382
      - 0.334
      - 0.131
+   * - sf, 4.5 V, 125 °C
+     - 1.022
+     - 86
+     - 482
+     - 0.176
+     - 0.212
 
-The release window is nearly used up at the crossings. The release is 5 mV
-above its floor at ff, 4.5 V and 125 °C, and 13 mV below its ceiling at fs,
-5.5 V and −40 °C, while the 40 samples at tt spread it by 15 mV. A part at one
-of these two crossings with an unfavourable draw of mismatch can therefore
-leave the window. The spread comes from the sense nfet's threshold, which falls
-with temperature, and from the pull-up current, which falls with temperature
-and rises with VDD. Neither crossing is a corner of the specification, where
-the release keeps at least 73 mV from each limit.
+The samples of the same run are given in the next table. Every sample meets
+every sampled row (0 of 50 row checks missed). The release of every sample
+lies between 1.021 V and 1.380 V, at least 20 mV inside the window.
 
-The interface holds no resistor or capacitor of the kit, so the crossings of
-passives against transistors give the same figures as the transistor corners
-and were not run apart.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Release (V)
+     - Return (V)
+     - Hysteresis (mV)
+     - Least margin (mV)
+   * - ss, 4.5 V, −40 °C
+     - 1.245 to 1.249
+     - 1.177 to 1.182
+     - 66 to 68
+     - 288
+   * - ff, 4.5 V, 125 °C
+     - 1.069 to 1.074
+     - 0.983 to 0.986
+     - 85 to 88
+     - 488
+   * - sf, 5.5 V, −40 °C
+     - 1.264 to 1.268
+     - 1.186 to 1.189
+     - 77 to 80
+     - 323
+   * - fs, 5.5 V, −40 °C
+     - 1.375 to 1.380
+     - 1.296 to 1.300
+     - 78 to 80
+     - 372
+   * - sf, 4.5 V, 125 °C
+     - 1.021 to 1.025
+     - 0.935 to 0.938
+     - 85 to 88
+     - 470
+
+The first detector, with a single 0.42/10 sense nfet, missed the window at
+the crossings. ``make crossings`` at commit f1b43d5 gave the figures in the
+table below for the three crossings nearest a limit, and 3 of 50 row checks
+missed. One sample at ff, 4.5 V and 125 °C released at 0.9995 V, and at sf,
+4.5 V and 125 °C the plain run released at 0.956 V. The sense pair of
+section 3.2 was drawn in its place, and every interface row was then run
+again at the corners, temperatures, samples and crossings (sections 5 and 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Plain release (V)
+     - Release over samples (V)
+     - Return over samples (V)
+     - Hysteresis over samples (mV)
+     - Least margin over samples (mV)
+   * - ff, 4.5 V, 125 °C
+     - 1.005
+     - 0.9995 to 1.015
+     - 0.9215 to 0.9361
+     - 76.8 to 79.4
+     - 423
+   * - fs, 5.5 V, −40 °C
+     - 1.387
+     - 1.379 to 1.395
+     - 1.302 to 1.316
+     - 77.1 to 79.9
+     - 382
+   * - sf, 4.5 V, 125 °C
+     - 0.956
+     - 0.9497 to 0.9654
+     - 0.8697 to 0.8843
+     - 79.1 to 81.7
+     - 403
 
 7 Second simulations
 ====================
@@ -414,8 +519,8 @@ both benches at tt against a second simulation or ngspice's own measures.
 
 * The release and return voltages are compared with a DC sweep of VLOGIC on
   the detector alone, with its hysteresis loop opened and the bypass pfet held
-  on (release) or off (return). The sweep gives 1.185 V and 1.116 V, against
-  1.191 V and 1.112 V from the ramp. The test allows 10 mV, and the two
+  on (release) or off (return). The sweep gives 1.212 V and 1.143 V, against
+  1.219 V and 1.137 V from the ramp. The test allows 10 mV, and the two
   thresholds lie about 70 mV apart, so a swapped threshold fails it.
 * The bias is compared with the supply current of the detector alone at the
   operating point, within 5%.
@@ -430,7 +535,8 @@ both benches at tt against a second simulation or ngspice's own measures.
   factor of 1.5, so a swapped edge fails.
 
 The measurement code itself is tested on synthetic PWL decks with known values
-in tests/test_interface_measure.py.
+in tests/test_interface_measure.py, and the crossings' verdicts over samples in
+tests/test_crossings.py.
 
 8 Not covered yet
 =================
@@ -439,4 +545,7 @@ The cells have no layout, so no figure here includes wiring. The interface is
 not yet connected to the gating and drivers of the stage, so the ramp bench
 judges EN_H and ENB_H and not the stage's outputs, and the shifter bench loads
 each output with 20 fF in place of the gating logic. A VDD ramp with VLOGIC
-present was not simulated.
+present was not simulated (case T1 of the design review, with the sequencing
+row of the stage). The crossings and their samples were run on the schematic
+only, and their rerun on the extracted interface comes with the closure of the
+stage.
