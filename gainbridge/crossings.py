@@ -16,8 +16,8 @@ from .tomlfile import load
 
 # The crossings that no corner of the specification reaches, each run plain
 # and over the mismatch samples. VLOGIC is the low end of its range at each.
-# sf at 4.5 V and 125 C gives the lowest release of the whole range of
-# process, supply and temperature in a DC sweep of the detector.
+# sf at 4.5 V and 125 C is added to the architecture's four, because the low
+# supply, the hot end and the fast nfet each lower the release.
 CASES = (
     spice.Corner("ss_cold_low", "ss", 4.5, -40, (("vlogic", 1.62),)),
     spice.Corner("ff_hot_low", "ff", 4.5, 125, (("vlogic", 1.62),)),
@@ -153,7 +153,7 @@ def run_case(job):
 
 
 def jobs_of(folder, benches):
-    """One plain run of each bench at each case, and the samples of the benches that sampled rows hold."""
+    """One plain run of each bench at each case, and the samples of the given benches there."""
     jobs = []
     for corner in CASES:
         for bench in BENCHES:
