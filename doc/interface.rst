@@ -448,32 +448,32 @@ lies between 1.021 V and 1.380 V, at least 20 mV inside the window.
      - Release (V)
      - Return (V)
      - Hysteresis (mV)
-     - Least margin (mV)
+     - Overwrite margin (mV)
    * - ss, 4.5 V, −40 °C
      - 1.245 to 1.249
      - 1.177 to 1.182
      - 66 to 68
-     - 288
+     - 288 to 312
    * - ff, 4.5 V, 125 °C
      - 1.069 to 1.074
      - 0.983 to 0.986
      - 85 to 88
-     - 488
+     - 488 to 509
    * - sf, 5.5 V, −40 °C
      - 1.264 to 1.268
      - 1.186 to 1.189
      - 77 to 80
-     - 323
+     - 323 to 395
    * - fs, 5.5 V, −40 °C
      - 1.375 to 1.380
      - 1.296 to 1.300
      - 78 to 80
-     - 372
+     - 372 to 392
    * - sf, 4.5 V, 125 °C
      - 1.021 to 1.025
      - 0.935 to 0.938
      - 85 to 88
-     - 470
+     - 470 to 493
 
 The first detector, with a single 0.42/10 sense nfet, missed the window at
 the crossings. ``make crossings`` at commit f1b43d5 gave the figures in the
@@ -491,25 +491,25 @@ again at the corners, temperatures, samples and crossings (sections 5 and 6).
      - Release over samples (V)
      - Return over samples (V)
      - Hysteresis over samples (mV)
-     - Least margin over samples (mV)
+     - Overwrite margin over samples (mV)
    * - ff, 4.5 V, 125 °C
      - 1.005
      - 0.9995 to 1.015
      - 0.9215 to 0.9361
      - 76.8 to 79.4
-     - 423
+     - 423 to 450
    * - fs, 5.5 V, −40 °C
      - 1.387
      - 1.379 to 1.395
      - 1.302 to 1.316
      - 77.1 to 79.9
-     - 382
+     - 382 to 406
    * - sf, 4.5 V, 125 °C
      - 0.956
      - 0.9497 to 0.9654
      - 0.8697 to 0.8843
      - 79.1 to 81.7
-     - 403
+     - 403 to 430
 
 7 Second simulations
 ====================
