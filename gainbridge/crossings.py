@@ -207,19 +207,18 @@ def main(argv=None):
             lines += [f"note: {bench}: {text}" for text in figures.notes]
 
         lines.append(f"-- {corner.name}, {SAMPLES} mismatch samples (seeds 1 to {SAMPLES})")
+        samples = {bench: [(seed, figures) for name, found, seed, figures in results
+                           if name == corner.name and found == bench and seed is not None] for bench in benches}
         for row in sampled_rows:
-            samples = [(seed, figures) for name, bench, seed, figures in results
-                       if name == corner.name and bench == row.bench and seed is not None]
-            verdict = judge_samples(row, samples)
+            verdict = judge_samples(row, samples[row.bench])
             missed += not verdict.met
             checks += 1
             lines.append(verdict_line(row, verdict, ""))
         for bench in sorted(benches):
-            samples = [(seed, figures) for name, found, seed, figures in results
-                       if name == corner.name and found == bench and seed is not None]
-            for figure, (least, greatest) in sorted(spread(samples).items()):
+            for figure, (least, greatest) in sorted(spread(samples[bench]).items()):
                 lines.append(f"range {bench}.{figure:22s} {least:10.4g} to {greatest:.4g}")
-            lines += [f"note: {bench} sample {seed}: {text}" for seed, figures in samples for text in figures.notes]
+            lines += [f"note: {bench} sample {seed}: {text}"
+                      for seed, figures in samples[bench] for text in figures.notes]
     report = "\n".join(lines) + "\n"
     Path(arguments.folder).mkdir(parents=True, exist_ok=True)
     (Path(arguments.folder) / "report.txt").write_text(report)

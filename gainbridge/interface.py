@@ -273,7 +273,7 @@ UNITS = {"temp": "{:g} C", "vdd": "VDD {:g} V", "vlogic": "VLOGIC {:g} V"}
 
 
 def run_key(name):
-    """(corner, ((condition, value), ...), sampled) of a signoff run folder such as ff_cold_temp_125_vdd_4.5_sample_3."""
+    """(corner, ((condition, value), ...), sampled) of a run folder, such as ff_cold_temp_125_vdd_4.5_sample_3."""
     sampled = re.search(r"_sample_\d+$", name)
     if sampled:
         name = name[:sampled.start()]

@@ -48,7 +48,8 @@ def test_samples_under_moved_conditions_stand_apart(tmp_path):
 @pytest.mark.parametrize("name, key", [
     ("ss_hot_temp_-40", ("ss_hot", (("temp", -40.0),), False)),
     ("tt_sample_12", ("tt", (), True)),
-    ("ff_cold_temp_125_vdd_4.5_vlogic_1.62_sample_3", ("ff_cold", (("temp", 125.0), ("vdd", 4.5), ("vlogic", 1.62)), True))])
+    ("ff_cold_temp_125_vdd_4.5_vlogic_1.62_sample_3",
+     ("ff_cold", (("temp", 125.0), ("vdd", 4.5), ("vlogic", 1.62)), True))])
 def test_run_folder_names(name, key):
     assert interface.run_key(name) == key
 
