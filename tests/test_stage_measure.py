@@ -1,0 +1,423 @@
+# ============================================================================
+# test_stage_measure.py     output stage bench figures on synthetic tables
+# ============================================================================
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import run_changed
+from gainbridge import spice, stage
+
+CASES = Path("tests/cases/stage_measure")
+REL   = 0.01
+
+ON_TIME_NS  = 350.0
+EDGES_NS    = {"gpa": (16.0, 8.0), "gna": (4.0, 12.0), "gpb": (6.0, 10.0), "gnb": (20.0, 8.0),
+               "pha_h": (2.0, 4.0), "phb_h": (4.0, 2.0), "en_h": (6.0, 3.0)}
+VDS_V       = [0.5, 0.6, 0.7, 0.8]
+LOAD_UJ     = 0.648
+SUPPLY_UJ   = 1.503
+STORED_UJ   = 0.10
+DEAD_NS     = [10.0, 15.0, 12.0, 8.0, -5.0, -19.0, 6.0, -8.0]
+
+SEQUENCES = {
+    "seq_vlogic":   {},
+    "seq_vdd_slow": {"plateau_amp": 1, "outa_peak": 0.1, "outb_peak": 0.3, "peak": "80m"},
+    "seq_vdd_fast": {"plateau": 1.2, "plateau_amp": 1, "high_amp": 1, "outa_peak": 0.4, "peak": "120m"},
+    "seq_vdd_run":  {"plateau": 1.2, "high_amp": 1, "peak": "30m"},
+}
+
+
+def run(deck, folder, **changes):
+    return run_changed(CASES / deck, folder, None, **changes).folder
+
+
+def figures(bench, deck, folder, **changes):
+    return stage.bench_figures(bench, run(deck, folder, **changes))
+
+
+def sequence(folder, settings):
+    """Each sequencing table from its own run of the one synthetic deck."""
+    tables = folder / "tables"
+    tables.mkdir()
+    for name in stage.SEQUENCE_TABLES:
+        (folder / name).mkdir()
+        result = run("sequencing.sp", folder / name, **settings.get(name, {}))
+        shutil.copy(result / "seq.data", tables / f"{name}.data")
+    return tables
+
+
+def edges_ns(changed=None):
+    edges = dict(EDGES_NS, **(changed or {}))
+    return [value for name in EDGES_NS for value in edges[name]]
+
+
+@pytest.fixture(scope="module")
+def drive_folder(tmp_path_factory):
+    return run("drive.sp", tmp_path_factory.mktemp("drive"))
+
+
+@pytest.fixture(scope="module")
+def overlap_folder(tmp_path_factory):
+    return run("overlap.sp", tmp_path_factory.mktemp("overlap"))
+
+
+@pytest.fixture(scope="module")
+def sequence_folder(tmp_path_factory):
+    return sequence(tmp_path_factory.mktemp("sequencing"), SEQUENCES)
+
+
+@pytest.fixture(scope="module")
+def burst_folder(tmp_path_factory):
+    return run("end_of_burst.sp", tmp_path_factory.mktemp("end_of_burst"))
+
+
+# ---------------------------------------------------------------- drive: energies
+
+def test_drive_hand_values(drive_folder):
+    found = stage.bench_figures("drive", drive_folder)
+    assert found.get("efficiency_pct") == pytest.approx([100 * LOAD_UJ / (SUPPLY_UJ - STORED_UJ)], rel=REL)
+    assert found.get("load_power_mw") == pytest.approx([LOAD_UJ / 3e-6 * 1e-3], rel=REL)
+    assert found.get("supply_power_mw") == pytest.approx([501.0], rel=REL)
+    assert found.get("vlogic_power_uw") == pytest.approx([1000.0], rel=REL)
+    assert found.get("settle_pct") == pytest.approx([0.0], abs=1e-3)
+    assert found.get("gate_delay_ns") == pytest.approx([12.0], rel=REL)
+    assert not any("withheld" in note for note in found.notes)
+
+
+def test_doubled_supply_power_is_caught(tmp_path):
+    found = figures("drive", "drive.sp", tmp_path, supply_r=25)
+    doubled = 2 * 0.5 + 0.001
+    assert found.get("supply_power_mw") == pytest.approx([1000 * doubled], rel=REL)
+    assert found.get("efficiency_pct") == pytest.approx([100 * LOAD_UJ / (3 * doubled - STORED_UJ)], rel=REL)
+    assert found.get("efficiency_pct")[0] != pytest.approx(100 * LOAD_UJ / (SUPPLY_UJ - STORED_UJ), rel=REL)
+
+
+# The stored energy rises by 0.10 uJ at the defaults and falls by as much when every end value is swapped;
+# without the offset the load takes 0.600 uJ. A sign slip would give the other row's efficiency.
+@pytest.mark.parametrize("changes, load, stored", [
+    ({}, LOAD_UJ, STORED_UJ),
+    ({"cs_from": 10, "cs_to": 0, "a_start": 4.5, "b_start": 0.5, "a_stop": 3, "b_stop": 2, "il_from": 0.02,
+      "il_to": 0}, 0.600, -STORED_UJ),
+])
+def test_stored_energy_sign(tmp_path, changes, load, stored):
+    found = figures("drive", "drive.sp", tmp_path, **changes)
+    assert found.get("efficiency_pct") == pytest.approx([100 * load / (SUPPLY_UJ - stored)], rel=REL)
+    assert found.get("efficiency_pct")[0] != pytest.approx(100 * load / (SUPPLY_UJ + stored), rel=REL)
+    assert found.get("load_power_mw") == pytest.approx([load / 3e-6 * 1e-3], rel=REL)
+
+
+# A decay of d per second raises the load energy of the period before the last by exp(2 d T) - 1.
+@pytest.mark.parametrize("settle, settled", [(0.49, True), (0.51, False)])
+def test_unsettled_window_withholds_efficiency(tmp_path, settle, settled):
+    decay = math.log(1 + settle / 100) / 2e-6
+    found = figures("drive", "drive.sp", tmp_path, decay=f"{decay:.2f}", il_to=0)
+    assert found.get("settle_pct") == pytest.approx([settle], abs=0.002)
+    assert bool(found.get("efficiency_pct")) is settled
+    assert bool(found.get("load_power_mw")) is settled
+    assert any("withheld" in note and "over 0.5 %" in note for note in found.notes) is not settled
+    assert found.get("supply_power_mw") == pytest.approx([501.0], rel=REL)
+
+
+def test_run_short_of_its_window_fails(tmp_path, capsys):
+    folder = run("drive.sp", tmp_path, stop="3.9u")
+    with pytest.raises(spice.SpiceError, match="short of its window"):
+        stage.bench_figures("drive", folder)
+    assert stage.main(["drive", "--folder", str(folder)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "error:" in captured.err
+
+
+# ---------------------------------------------------------------- drive: gate edges
+
+def test_gate_edges_hand_values(drive_folder):
+    found = stage.bench_figures("drive", drive_folder)
+    assert found.get("gate_edge_ns") == pytest.approx(edges_ns(), rel=REL)
+    assert found.get("gate_edge_pct") == pytest.approx([100 * value / ON_TIME_NS for value in edges_ns()], rel=REL)
+    named = [note for note in found.notes if note.startswith("gate_edge ")]
+    assert [note.split()[1] for note in named] == list(EDGES_NS)
+    assert named[0] == "gate_edge gpa rise 16 ns, fall 8 ns"
+
+
+def test_each_edge_pair_is_followed_by_its_note(drive_folder):
+    lines = stage.bench_figures("drive", drive_folder).lines()
+    first = lines.index("note: gate_edge gpa rise 16 ns, fall 8 ns")
+    assert [line.split(" = ")[0] for line in lines[first - 4:first]] == ["gate_edge_pct"] * 2 + ["gate_edge_ns"] * 2
+
+
+@pytest.mark.parametrize("signal, rise, fall", [
+    ("gpa", "20n", "10n"), ("gpa", "10n", "20n"), ("gnb", "25n", "10n"), ("gnb", "10n", "25n"),
+    ("en", "7.5n", "3.75n"), ("en", "3.75n", "7.5n"),
+])
+def test_gate_edges_in_both_orders(tmp_path, signal, rise, fall):
+    found = figures("drive", "drive.sp", tmp_path, **{f"{signal}_rise": rise, f"{signal}_fall": fall})
+    name = "en_h" if signal == "en" else signal
+    ramps = (0.8 * float(rise[:-1]), 0.8 * float(fall[:-1]))
+    assert found.get("gate_edge_ns") == pytest.approx(edges_ns({name: ramps}), rel=REL)
+
+
+# A 75 ns fall from 950 ns passes 90% at 957.5 ns and 10% only at 1017.5 ns, in the next period. The last
+# period holds 42.5 ns of it at its end and 17.5 ns of the previous fall at its start.
+def test_unfinished_edge_is_printed_as_a_bound(tmp_path):
+    found = figures("drive", "drive.sp", tmp_path, gna_fall="75n")
+    assert found.get("gate_edge_ns") == pytest.approx(edges_ns({"gna": (4.0, 42.5)}), rel=REL)
+    assert any("gna fall does not finish inside its window" in note and "lower bound" in note
+               for note in found.notes)
+
+
+def test_signal_without_an_edge_fails(drive_folder, tmp_path, capsys):
+    lines = (drive_folder / stage.DRIVE_PRE_TABLE).read_text().splitlines()
+    flat = [lines[0]] + [" ".join(line.split()[:3] + ["0.0"]) for line in lines[1:]]
+    for name in (stage.DRIVE_TABLE, stage.DRIVE_PARAMS):
+        shutil.copy(drive_folder / name, tmp_path / name)
+    (tmp_path / stage.DRIVE_PRE_TABLE).write_text("\n".join(flat) + "\n")
+    with pytest.raises(spice.SpiceError, match="en_h has no rise"):
+        stage.bench_figures("drive", tmp_path)
+    assert stage.main(["drive", "--folder", str(tmp_path)]) == 2
+    assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------- drive: turn-on V_DS
+
+def test_turn_on_vds_hand_values(drive_folder):
+    found = stage.bench_figures("drive", drive_folder)
+    assert found.get("turn_on_vds_v") == pytest.approx(VDS_V, rel=REL)
+    assert [note for note in found.notes if note.startswith("turn_on_vds")] == [
+        "turn_on_vds high side A (gpa) 0.5 V", "turn_on_vds low side A (gna) 0.6 V",
+        "turn_on_vds high side B (gpb) 0.7 V", "turn_on_vds low side B (gnb) 0.8 V"]
+
+
+@pytest.mark.parametrize("switch, index", [("vds_pa", 0), ("vds_na", 1), ("vds_pb", 2), ("vds_nb", 3)])
+@pytest.mark.parametrize("vds", [0.99, 1.01])
+def test_turn_on_vds_either_side_of_a_volt(tmp_path, switch, index, vds):
+    found = figures("drive", "drive.sp", tmp_path, **{switch: vds})
+    expected = list(VDS_V)
+    expected[index] = vds
+    assert found.get("turn_on_vds_v") == pytest.approx(expected, rel=REL)
+
+
+# ---------------------------------------------------------------- overlap
+
+def test_overlap_hand_values(overlap_folder):
+    found = stage.bench_figures("overlap", overlap_folder)
+    assert found.get("dead_time_ns") == pytest.approx(DEAD_NS, rel=REL)
+    assert found.get("peak_vdd_current_ma") == pytest.approx([250.0], rel=REL)
+
+
+def test_each_dead_time_follows_its_case_note(overlap_folder):
+    lines = stage.bench_figures("overlap", overlap_folder).lines()
+    first = lines.index("note: case 1 leg A: dead time 10 ns")
+    assert lines[first + 1] == "dead_time_ns = 10"
+    assert lines[first + 2] == "note: case 1 leg B: dead time 15 ns"
+
+
+@pytest.mark.parametrize("name, index, transition", [
+    ("dA1", 0, "high side off, then low side on"), ("dB1", 1, "low side off, then high side on"),
+    ("dA2", 2, "low side off, then high side on"), ("dB2", 3, "high side off, then low side on"),
+])
+def test_positive_dead_time(tmp_path, name, index, transition):
+    found = figures("overlap", "overlap.sp", tmp_path, **{name: "17n"})
+    expected = list(DEAD_NS)
+    expected[index] = 17.0
+    assert found.get("dead_time_ns") == pytest.approx(expected, rel=REL), transition
+
+
+@pytest.mark.parametrize("overlap", [2.5, 7.0])
+def test_negative_dead_time_is_the_overlap(tmp_path, overlap):
+    found = figures("overlap", "overlap.sp", tmp_path, ovA=f"{overlap}n")
+    assert found.get("dead_time_ns")[4] == pytest.approx(-overlap, rel=REL)
+
+
+# Case 3 leg B turns both switches on from all-off, so no gate leaves after the other entered; case 4 leg B
+# raises both gates together over 10 ns, the nfet gate past 10% at 1 ns and the pfet gate past 90% at 9 ns.
+@pytest.mark.parametrize("case, index, overlap", [(3, 5, 19.0), (4, 7, 8.0)])
+def test_gates_moving_together_read_the_overlap(overlap_folder, case, index, overlap):
+    found = stage.bench_figures("overlap", overlap_folder)
+    assert found.get("dead_time_ns")[index] == pytest.approx(-overlap, rel=REL)
+    assert f"case {case} leg B: dead time {-overlap:.3g} ns" in found.notes
+
+
+def test_leg_without_a_leave_prints_nothing(overlap_folder):
+    found = stage.bench_figures("overlap", overlap_folder)
+    assert len(found.get("dead_time_ns")) == 8
+    assert "case 5 leg A: no dead time, neither gate left its off band" in found.notes
+    assert "case 5 leg B: no dead time, the other gate was off throughout the case" in found.notes
+
+
+@pytest.mark.parametrize("first, second, least", [("6n", "9n", 6.0), ("9n", "4n", 4.0)])
+def test_least_of_two_readings(tmp_path, first, second, least):
+    found = figures("overlap", "overlap.sp", tmp_path, d4a1=first, d4a2=second)
+    assert found.get("dead_time_ns")[6] == pytest.approx(least, rel=REL)
+
+
+@pytest.mark.parametrize("first, second, peak, case", [("150m", "250m", 250.0, 4), ("250m", "150m", 250.0, 2)])
+def test_peak_vdd_current_takes_the_larger_pulse(tmp_path, first, second, peak, case):
+    found = figures("overlap", "overlap.sp", tmp_path, peak_first=first, peak_second=second)
+    assert found.get("peak_vdd_current_ma") == pytest.approx([peak], rel=REL)
+    assert any(note.startswith("peak VDD current") and note.endswith(f"in case {case}") for note in found.notes)
+
+
+def test_marker_code_missing_fails(overlap_folder, tmp_path, capsys):
+    lines = (overlap_folder / stage.OVERLAP_TABLE).read_text().splitlines()
+    moved = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        if abs(float(words[2]) - 5) < 0.25:
+            words[2] = "6.0"
+        moved.append(" ".join(words))
+    (tmp_path / stage.OVERLAP_TABLE).write_text("\n".join(moved) + "\n")
+    with pytest.raises(spice.SpiceError, match="holds 5 in 0 stretches"):
+        stage.bench_figures("overlap", tmp_path)
+    assert stage.main(["overlap", "--folder", str(tmp_path)]) == 2
+    assert capsys.readouterr().out == ""
+
+
+# ---------------------------------------------------------------- standby
+
+def test_standby_current_at_the_end(tmp_path):
+    found = figures("standby", "standby.sp", tmp_path)
+    assert found.get("supply_current_ua") == pytest.approx([2.5], rel=REL)
+    assert found.get("vdd_current_ua") == pytest.approx([2.0], rel=REL)
+    assert found.get("vlogic_current_ua") == pytest.approx([0.5], rel=REL)
+
+
+def test_standby_ending_before_10_us_fails(tmp_path, capsys):
+    folder = run("standby.sp", tmp_path, stop="9u")
+    with pytest.raises(spice.SpiceError, match="before 1e-05 s"):
+        stage.bench_figures("standby", folder)
+    assert stage.main(["standby", "--folder", str(folder)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "error:" in captured.err
+
+
+# ---------------------------------------------------------------- sequencing
+
+def test_sequencing_hand_values(sequence_folder):
+    found = stage.bench_figures("sequencing", sequence_folder)
+    assert found.get("both_on_ns") == pytest.approx([0.0, 0.0, 50.0, 20.0], abs=0.01)
+    assert found.get("peak_vdd_current_ma") == pytest.approx([50.0, 80.0, 120.0, 30.0], rel=REL)
+    assert found.get("output_v") == pytest.approx([0.2, 0.3, 0.4], rel=REL)
+    assert [note.split(":")[0] for note in found.notes] == list(stage.SEQUENCE_TABLES)
+
+
+# An overlap of 50 ns while VDD rests at the plateau counts only when VDD is at least 1.0 V.
+@pytest.mark.parametrize("plateau, both_on", [(0.8, 0.0), (1.2, 50.0)])
+def test_bands_are_ignored_below_a_volt(tmp_path, plateau, both_on):
+    settings = {"seq_vdd_slow": {"plateau": plateau, "plateau_amp": 1}}
+    found = stage.bench_figures("sequencing", sequence(tmp_path, settings))
+    assert found.get("both_on_ns") == pytest.approx([0.0, both_on, 0.0, 0.0], abs=0.01)
+
+
+def test_sequencing_table_missing_fails(sequence_folder, tmp_path, capsys):
+    for name in stage.SEQUENCE_TABLES[:-1]:
+        shutil.copy(sequence_folder / f"{name}.data", tmp_path)
+    assert stage.main(["sequencing", "--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "seq_vdd_run.data is missing" in captured.err
+
+
+# ---------------------------------------------------------------- end of burst
+
+def test_end_of_burst_hand_values(burst_folder):
+    found = stage.bench_figures("end_of_burst", burst_folder)
+    assert found.get("excursion_v") == pytest.approx([0.7], rel=REL)
+    assert found.get("tank_current_ma") == pytest.approx([100.0], rel=REL)
+    assert found.get("both_on_ns") == pytest.approx([10.0], rel=REL)
+
+
+@pytest.mark.parametrize("above, below, excursion", [(0.6, 0.7, 0.7), (0.7, 0.6, 0.7), (0.3, 0.2, 0.3)])
+def test_excursion_takes_the_larger_side(tmp_path, above, below, excursion):
+    found = figures("end_of_burst", "end_of_burst.sp", tmp_path, above=above, below=below)
+    assert found.get("excursion_v") == pytest.approx([excursion], rel=REL)
+
+
+def test_end_of_burst_short_run_fails(tmp_path, capsys):
+    folder = run("end_of_burst.sp", tmp_path, stop="2u")
+    assert stage.main(["end_of_burst", "--folder", str(folder)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "short of a period" in captured.err
+
+
+# ---------------------------------------------------------------- missing and garbled input
+
+def drop_last_column(text):
+    return "".join(" ".join(line.split()[:-1]) + "\n" for line in text.splitlines())
+
+
+def garble_line(text):
+    lines = text.splitlines()
+    words = lines[10].split()
+    words[3] = "1.2.3"
+    lines[10] = " ".join(words)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("name, change, words", [
+    (stage.DRIVE_TABLE, None, "is missing"),
+    (stage.DRIVE_PRE_TABLE, None, "is missing"),
+    (stage.DRIVE_PARAMS, None, "is missing"),
+    (stage.DRIVE_TABLE, lambda text: "", "is empty"),
+    (stage.DRIVE_PARAMS, lambda text: "", "is empty"),
+    (stage.DRIVE_TABLE, garble_line, "is not a number"),
+    (stage.DRIVE_TABLE, drop_last_column, "has the columns"),
+    (stage.DRIVE_PRE_TABLE, drop_last_column, "has the columns"),
+    (stage.DRIVE_PARAMS, lambda text: text.replace("shift = ", "shift_s = "), "has no shift"),
+    (stage.DRIVE_PARAMS, lambda text: text.replace("period = ", "period ", 1), "is not 'name = value'"),
+    (stage.DRIVE_PARAMS, lambda text: text.replace("1E-06", "1E-0x6", 1), "is not a number"),
+    (stage.DRIVE_PARAMS, lambda text: text + text.splitlines()[0] + "\n", "given twice"),
+])
+def test_garbled_drive_input_fails(drive_folder, tmp_path, capsys, name, change, words):
+    for other in (stage.DRIVE_TABLE, stage.DRIVE_PRE_TABLE, stage.DRIVE_PARAMS):
+        if other != name:
+            shutil.copy(drive_folder / other, tmp_path / other)
+        elif change is not None:
+            (tmp_path / other).write_text(change((drive_folder / other).read_text()))
+    with pytest.raises(spice.SpiceError, match=words):
+        stage.bench_figures("drive", tmp_path)
+    assert stage.main(["drive", "--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err.startswith("error:")
+
+
+def test_missing_end_of_burst_parameter_fails(burst_folder, tmp_path, capsys):
+    shutil.copy(burst_folder / stage.BURST_TABLE, tmp_path)
+    text = (burst_folder / stage.BURST_PARAMS).read_text()
+    (tmp_path / stage.BURST_PARAMS).write_text("".join(line + "\n" for line in text.splitlines()
+                                                        if not line.startswith("en_fall")))
+    assert stage.main(["end_of_burst", "--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "has no en_fall" in captured.err
+
+
+@pytest.mark.parametrize("bench", ["drive", "overlap", "standby", "sequencing", "end_of_burst"])
+def test_empty_folder_fails(tmp_path, capsys, bench):
+    assert stage.main([bench, "--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and "is missing" in captured.err
+
+
+# ---------------------------------------------------------------- command line
+
+def test_main_prints_every_figure(drive_folder, capsys):
+    assert stage.main(["drive", "--folder", str(drive_folder)]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        if not line.startswith("note:"):
+            name, value = line.split(" = ")
+            printed.setdefault(name, []).append(float(value))
+    assert len(printed["gate_edge_pct"]) == 14
+    assert len(printed["gate_edge_ns"]) == 14
+    assert len(printed["turn_on_vds_v"]) == 4
+    assert printed["efficiency_pct"] == pytest.approx([100 * LOAD_UJ / (SUPPLY_UJ - STORED_UJ)], rel=REL)
+
+
+def test_main_reads_the_signoff_folder(overlap_folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(overlap_folder))
+    assert stage.main(["overlap"]) == 0
+    assert "dead_time_ns = 10" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert stage.main(["overlap"]) == 2
+    assert "give --folder" in capsys.readouterr().err
