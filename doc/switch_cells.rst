@@ -140,11 +140,18 @@ which pass drc and lvs.
 3 Schematic and netlists
 ------------------------
 
-The schematic netlist (build/spice) holds one kit device per finger with the
-drain and source areas and perimeters that the layout draws. A stripe between
+The schematic netlist (build/spice) holds each switch as one kit device of nf
+fingers, w the width of all fingers together, with the drain and source areas
+and perimeters that the layout draws summed over the fingers. A stripe between
 two fingers gives each half its area, and a stripe at a block's end belongs to
 its one finger, as Magic's extraction counts them. tests/test_switch.py holds
-the summed areas to the diffusion that no gate covers in the GDS.
+the summed areas to the diffusion that no gate covers in the GDS. The stage's
+benches simulate this netlist, and one device of nf fingers runs about five
+times faster there than one device per finger (the overlap bench at tt took
+50 s of CPU with one device per finger and 9 s to 11 s with one device, in
+trial runs on a scratch copy). signoff's lvs matched both cells to the
+one-device schematic in a trial run of ``signoff run signoff/bridge.toml
+--only lvs`` on the same copy.
 
 ``make`` extracts both cells with Magic's full rc parasitics through
 signoff/full_rc.toml (build/extracted) and from them writes the merged-finger

@@ -46,6 +46,26 @@ def test_fingers_become_one_device(tmp_path):
     assert sizes == {"w": 120, "l": 0.5, "nf": 3, "ad": 25, "as": 38, "pd": 250, "ps": 380}
 
 
+def test_one_device_schematic_gives_the_same_merge(tmp_path):
+    # the generators write the whole array as one device of nf fingers
+    schematic = tmp_path / "switch_n_schematic.spice"
+    schematic.write_text(".subckt switch_n D G S VSS VDD\n"
+                         "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=3\n.ends\n")
+    code, out = run_merge(tmp_path / "one", "switch_n", CASES / "switch_n.spice", schematic)
+    assert code == 0
+    _, per_finger = run_merge(tmp_path / "fingers", "switch_n", CASES / "switch_n.spice")
+    assert out.read_text().splitlines()[2:] == per_finger.read_text().splitlines()[2:]
+
+
+def test_one_device_schematic_with_other_fingers_fails(tmp_path, capsys):
+    schematic = tmp_path / "switch_n_schematic.spice"
+    schematic.write_text(".subckt switch_n D G S VSS VDD\n"
+                         "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=2\n.ends\n")
+    code, out = run_merge(tmp_path, "switch_n", CASES / "switch_n.spice", schematic)
+    assert code == 1 and "holds 3 fingers of 120 um in all, but the schematic 2 of 120 um" in capsys.readouterr().err
+    assert not out.exists()
+
+
 def test_series_resistors_carry_the_given_values(tmp_path):
     text = run_merge(tmp_path, "switch_n", CASES / "switch_n.spice")[1].read_text()
     assert "Rdrain  D drain_inner 0.05" in text.splitlines()

@@ -37,8 +37,15 @@ def test_each_cell_writes_both_views(tmp_path, cell):
     lines = spice.read_text().splitlines()
     assert [line for line in lines if line.startswith(".subckt")] == [f".subckt {cell} {' '.join(CELLS[cell]['ports'])}"]
     body = "VSS" if CELLS[cell]["polarity"] == "n" else "VDD"
-    devices = [line for line in lines if line.startswith("XM")]
-    assert devices and all(line.split()[4] == body for line in devices)
+    devices = [line.split() for line in lines if line.startswith("XM")]
+    assert len(devices) == 1 and devices[0][:5] == ["XM0", "D", "G", "S", body]
+
+    # one kit device holds every finger and the junctions they draw
+    array = read_params(PARAMS)[cell]
+    sizes = {key: float(value) for key, value in (word.split("=") for word in devices[0][6:])}
+    totals = [sum(side) for side in zip(*array.junctions())]
+    assert sizes == pytest.approx({"w": array.fingers * array.finger_width, "l": array.length,
+                                   "nf": array.fingers, **dict(zip(("ad", "as", "pd", "ps"), totals))}, rel=1e-6)
 
 
 @pytest.mark.parametrize("cell", sorted(CELLS))

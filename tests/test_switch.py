@@ -3,10 +3,13 @@
 # ============================================================================
 
 import re
+from pathlib import Path
 
 import pytest
 
 from gainbridge.layout.switch import main, read_params, schematic
+
+PARAMS = Path("cells/switches/params.toml")
 
 BARE = ('[switch_n]\ndevice = "nfet_g5v0d10v5"\nfinger_width = 5.0\nfingers = 6\nlength = 0.5\n'
         '[switch_p]\ndevice = "pfet_g5v0d10v5"\nfinger_width = 5.0\nfingers = 4\nlength = 0.5\n')
@@ -22,27 +25,62 @@ def run(tmp_path, text, cell="switch_n"):
     return code, gds, spice
 
 
+def device_sizes(text):
+    """{key: value} of the schematic's one kit device."""
+    devices = [line.split() for line in text.splitlines() if line.startswith("XM")]
+    assert len(devices) == 1
+    return {key: float(value) for key, value in (word.split("=") for word in devices[0][6:])}
+
+
+def drawn_sizes(array):
+    """The one device's sizes as the array draws them."""
+    totals = [sum(side) for side in zip(*array.junctions())]
+    return {"w": array.fingers * array.finger_width, "l": array.length, "nf": array.fingers,
+            **dict(zip(("ad", "as", "pd", "ps"), totals))}
+
+
 def test_good_file_writes_both_views(tmp_path):
     code, gds, spice = run(tmp_path, GOOD)
     assert code == 0 and gds.exists()
     lines = spice.read_text().splitlines()
     assert lines[1] == ".subckt switch_n D G S VSS VDD"
-    devices = [line for line in lines if line.startswith("XM")]
-    assert len(devices) == 6
-    assert devices[0] == "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=0.85 as=1.7 pd=5.34 ps=10.68"
+    assert lines[2] == "XM0 D G S VSS sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=6 ad=5.1 as=6.8 pd=32.04 ps=42.72"
+    assert lines[3] == ".ends"
 
 
 def test_pfet_body_is_vdd(tmp_path):
     arrays = read_params_text(tmp_path, GOOD)
     text = schematic("switch_p", arrays["switch_p"], "params.toml")
     assert ".subckt switch_p D G S VDD" in text
-    assert "XM3 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 ad=0.85 as=1.7 pd=5.34 ps=10.68" in text
+    assert "XM0 D G S VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=3.4 as=5.1 pd=21.36 ps=32.04" in text
+
+
+@pytest.mark.parametrize("cell", ["switch_n", "switch_p"])
+def test_one_device_sums_the_drawn_fingers(cell):
+    array = read_params(PARAMS)[cell]
+    sizes = device_sizes(schematic(cell, array, str(PARAMS)))
+    assert sizes == pytest.approx(drawn_sizes(array), rel=1e-6)
 
 
 def test_one_edit_moves_both_views(tmp_path):
     code, _, spice = run(tmp_path, GOOD.replace("fingers = 6", "fingers = 3"))
     assert code == 0
-    assert sum(line.startswith("XM") for line in spice.read_text().splitlines()) == 3
+    sizes = device_sizes(spice.read_text())
+    assert (sizes["nf"], sizes["w"]) == (3, 15)
+
+
+@pytest.mark.parametrize("cell", ["switch_n", "switch_p"])
+def test_halved_fingers_halve_nf_and_width(tmp_path, cell):
+    # the planted fault "switch fingers halved" edits a copy of the parameter file this way
+    halved = re.sub(r"^(fingers\s*=\s*)(\d+)", lambda match: f"{match[1]}{int(match[2]) // 2}",
+                    PARAMS.read_text(), flags=re.M)
+    code, _, spice = run(tmp_path, halved, cell)
+    assert code == 0
+    array = read_params(PARAMS)[cell]
+    half = array.fingers // 2
+    sizes = device_sizes(spice.read_text())
+    assert sizes["nf"] == half
+    assert sizes["w"] == pytest.approx(half * array.finger_width, rel=1e-9)
 
 
 @pytest.mark.parametrize("cell, fingers, columns", [("switch_n", 30, 1), ("switch_p", 49, 1), ("switch_n", 44, 2)])
