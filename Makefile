@@ -41,9 +41,13 @@ build/gds/%.gds build/spice/%.spice &: layout/%.py $(PARAMS) $(LIBRARY) cells/cu
 
 XSCHEM    ?= xschem
 INTERFACE := input_stage level_shifter vlogic_detector interface
+CONTROL   := gating delay_cell interlock driver_p driver_n bridge
 DRAWN     := $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc
 BENCHES   := interface_ramp interface_shifter
-NETLISTED := $(INTERFACE:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice)
+STAGE_BENCHES := drive drive_b overlap standby sequencing end_of_burst
+POINTS        := build/benches/point_a.inc build/benches/point_b.inc
+NETLISTED := $(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice) \
+             $(STAGE_BENCHES:%=build/benches/stage_%.spice)
 
 # xschem exits 0 without a netlist when it cannot read a file, so the netlist
 # is checked. It fails on a fresh HOME that has no .xschem folder.
@@ -57,11 +61,20 @@ endef
 
 schematics: $(NETLISTED)
 
-$(INTERFACE:%=build/spice/%.spice): build/spice/%.spice: $(DRAWN)
+$(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice): build/spice/%.spice: $(DRAWN)
 	$(call xschem_netlist,cells/$*/$*.sch,; set top_is_subckt 1,^\.subckt $* )
 
 build/benches/interface_%.spice: benches/interface/%.sch $(DRAWN)
 	$(call xschem_netlist,$<,,^xdut )
+
+# The stage's benches include the class-DE point of the block's size, solved
+# again whenever the finger counts or the loss model's inputs change.
+
+build/benches/stage_%.spice: benches/stage/%.sch $(DRAWN) $(POINTS)
+	$(call xschem_netlist,$<,,^xdut )
+
+build/benches/point_%.inc: gainbridge/sizing/point.py $(PARAMS) $(UNIT_FINGER) cells/switches/sizing.toml | $(VENV)/ready
+	$(PY) -m gainbridge.sizing.point --load $(shell echo $* | tr a-z A-Z) --out $@
 
 # ---------------------------------------------------------------- merged-finger netlists
 

@@ -39,7 +39,8 @@ STANDBY_FROM_S  = 10e-6
 SEQUENCE_TABLES  = ("seq_vlogic", "seq_vdd_slow", "seq_vdd_fast", "seq_vdd_run")
 SEQUENCE_COLUMNS = ("v(vdd)", "v(vlogic)", "v(en)", "i(vvdd)", "v(outa)", "v(outb)", "v(xdut.gpa)", "v(xdut.gna)",
                     "v(xdut.gpb)", "v(xdut.gnb)")
-SEQUENCE_HELD    = ("seq_vlogic", "seq_vdd_slow", "seq_vdd_fast")
+SEQUENCE_HELD    = ("seq_vlogic",)
+SEQUENCE_RAMPS   = ("seq_vdd_slow", "seq_vdd_fast")
 
 BURST_TABLE   = "end_of_burst.data"
 BURST_PARAMS  = "end_of_burst_params.txt"
@@ -54,7 +55,17 @@ LOW_OFF  = 0.1
 # No 5 V device of the stage conducts below this VDD, so the off bands are only judged above it while VDD ramps.
 JUDGED_VDD_V = 1.0
 
+# The idle outputs of a sequence are judged from the first instant EN reads low: the VLOGIC sequence starts
+# with the stage running, EN and PHA high, and only its return with EN low must hold both outputs at VSS.
+EN_LOW_V = 0.1
+
 SETTLED_PCT = 0.5
+
+# The drive deck preloads the load at the gates' timing, so two gates switch on
+# at whole periods. Edges and turn-on instants are read in a period that
+# starts a quarter period before the window's last one, so none of them sits
+# on its ends.
+EDGE_LEAD = 0.25
 
 GATES  = ("gpa", "gna", "gpb", "gnb")
 LEGS   = {"A": ("gpa", "gna"), "B": ("gpb", "gnb")}
@@ -291,8 +302,9 @@ def drive_figures(table, pre, params):
     figures.add("supply_power_mw", 1000 * e_supply / length)
     figures.add("vlogic_power_uw", 1e6 * e_vlogic / length)
 
-    # gate and shifter edges in the last period, EN_H in the first run
-    signals = [(name, time, gate(table, name), vdd, t_last, t_stop) for name in (*GATES, "pha_h", "phb_h")]
+    # gate and shifter edges over one period, a quarter period before the last, EN_H in the first run
+    e_start, e_stop = t_last - EDGE_LEAD * period, t_stop - EDGE_LEAD * period
+    signals = [(name, time, gate(table, name), vdd, e_start, e_stop) for name in (*GATES, "pha_h", "phb_h")]
     signals.append(("en_h", pre["time"], pre["v(xdut.en_h)"], supply_of(pre, "drive bench's first run"),
                     pre["time"][0], pre["time"][-1]))
     for name, signal_time, values, supply, start, stop in signals:
@@ -308,15 +320,15 @@ def drive_figures(table, pre, params):
     for switch, name, node, side in SWITCHES:
         level, direction = (HIGH_OFF * vdd, "fall") if side == "high" else (LOW_OFF * vdd, "rise")
         instants = [instant for instant in waveform.crossings(time, gate(table, name), level, direction)
-                    if t_last <= instant <= t_stop]
+                    if e_start <= instant <= e_stop]
         if not instants:
-            figures.note(f"turn_on_vds {switch} withheld, {name} does not turn its switch on in the last period")
+            figures.note(f"turn_on_vds {switch} withheld, {name} does not turn its switch on in its period")
             continue
         across = table["v(vdd)"] - table[f"v({node})"] if side == "high" else table[f"v({node})"]
         values = [abs(waveform.value_at(time, across, instant)) for instant in instants]
         figures.add("turn_on_vds_v", max(values))
         if len(values) > 1:
-            figures.note(f"turn_on_vds {switch}: {name} turns on {len(values)} times in the last period, "
+            figures.note(f"turn_on_vds {switch}: {name} turns on {len(values)} times in its period, "
                          "the largest V_DS is printed")
         figures.note(f"turn_on_vds {switch} ({name}) {max(values):.3g} V")
 
@@ -413,10 +425,22 @@ def sequencing_figures(tables):
         figures.add("peak_vdd_current_ma", 1000 * peak)
         text = f"{name}: both_on {1e9 * longest:.3g} ns, peak VDD current {1000 * peak:.3g} mA"
         if name in SEQUENCE_HELD:
-            powered = table["v(vdd)"] >= JUDGED_VDD_V
-            highest = float(max(np.max(table["v(outa)"][powered]), np.max(table["v(outb)"][powered])))
+            low = np.nonzero(table["v(en)"] < EN_LOW_V)[0]
+            if not low.size:
+                raise SpiceError(f"{name}: EN never reads below {EN_LOW_V:g} V, so no idle output can be judged")
+            judged = (table["v(vdd)"] >= JUDGED_VDD_V) & (time >= time[low[0]])
+            if not judged.any():
+                raise SpiceError(f"{name}: VDD never reaches {JUDGED_VDD_V:g} V once EN is low")
+            highest = float(max(np.max(table["v(outa)"][judged]), np.max(table["v(outb)"][judged])))
             figures.add("output_v", highest)
             text += f", output {highest:.3g} V"
+        if name in SEQUENCE_RAMPS:
+            # While VDD is low no driver can hold an output, so the highest output is printed with its VDD.
+            powered = np.nonzero(table["v(vdd)"] >= JUDGED_VDD_V)[0]
+            outputs = np.maximum(table["v(outa)"], table["v(outb)"])[powered]
+            index = powered[int(np.argmax(outputs))]
+            figures.add("ramp_output_v", float(np.max(outputs)))
+            text += f", output {np.max(outputs):.3g} V at VDD {table['v(vdd)'][index]:.3g} V"
         figures.note(text)
     return figures
 

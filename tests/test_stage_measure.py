@@ -159,13 +159,22 @@ def test_gate_edges_in_both_orders(tmp_path, signal, rise, fall):
     assert found.get("gate_edge_ns") == pytest.approx(edges_ns({name: ramps}), rel=REL)
 
 
-# A 75 ns fall from 950 ns passes 90% at 957.5 ns and 10% only at 1017.5 ns, in the next period. The last
-# period holds 42.5 ns of it at its end and 17.5 ns of the previous fall at its start.
+# Edges are read from 2.75 us to 3.75 us, a quarter period before the last. A 300 ns rise of gna from 3.6 us
+# passes 10% at 3.63 us and 90% only at 3.87 us, after the window; the window holds 120 ns of it at its end
+# and 90 ns of the previous rise (90% at 2.84 us) at its start.
 def test_unfinished_edge_is_printed_as_a_bound(tmp_path):
-    found = figures("drive", "drive.sp", tmp_path, gna_fall="75n")
-    assert found.get("gate_edge_ns") == pytest.approx(edges_ns({"gna": (4.0, 42.5)}), rel=REL)
-    assert any("gna fall does not finish inside its window" in note and "lower bound" in note
+    found = figures("drive", "drive.sp", tmp_path, gna_rise="300n")
+    assert found.get("gate_edge_ns") == pytest.approx(edges_ns({"gna": (120.0, 12.0)}), rel=REL)
+    assert any("gna rise does not finish inside its window" in note and "lower bound" in note
                for note in found.notes)
+
+
+# An edge at the window's last period's start, where the preload puts the turn-on of gpa and gnb in the
+# stage's drive deck, is read whole.
+def test_edge_at_a_whole_period_is_read_whole(tmp_path):
+    found = figures("drive", "drive.sp", tmp_path, gpa_start="995n")
+    assert found.get("gate_edge_ns") == pytest.approx(edges_ns(), rel=REL)
+    assert not any("does not finish" in note for note in found.notes)
 
 
 def test_signal_without_an_edge_fails(drive_folder, tmp_path, capsys):
@@ -299,7 +308,8 @@ def test_sequencing_hand_values(sequence_folder):
     found = stage.bench_figures("sequencing", sequence_folder)
     assert found.get("both_on_ns") == pytest.approx([0.0, 0.0, 50.0, 20.0], abs=0.01)
     assert found.get("peak_vdd_current_ma") == pytest.approx([50.0, 80.0, 120.0, 30.0], rel=REL)
-    assert found.get("output_v") == pytest.approx([0.2, 0.3, 0.4], rel=REL)
+    assert found.get("output_v") == pytest.approx([0.2], rel=REL)
+    assert found.get("ramp_output_v") == pytest.approx([0.3, 0.4], rel=REL)
     assert [note.split(":")[0] for note in found.notes] == list(stage.SEQUENCE_TABLES)
 
 
@@ -309,6 +319,20 @@ def test_bands_are_ignored_below_a_volt(tmp_path, plateau, both_on):
     settings = {"seq_vdd_slow": {"plateau": plateau, "plateau_amp": 1}}
     found = stage.bench_figures("sequencing", sequence(tmp_path, settings))
     assert found.get("both_on_ns") == pytest.approx([0.0, both_on, 0.0, 0.0], abs=0.01)
+
+
+# outa peaks at 1510 ns; while EN is still high then, the stage may drive it, and only outb's 0.1 V counts.
+@pytest.mark.parametrize("low_at, output", [("1400n", 0.4), ("1550n", 0.1)])
+def test_idle_output_is_judged_once_en_is_low(tmp_path, low_at, output):
+    settings = {"seq_vlogic": {"outa_peak": 0.4, "en_high": 1.8, "en_low_at": low_at}}
+    found = stage.bench_figures("sequencing", sequence(tmp_path, settings))
+    assert found.get("output_v") == pytest.approx([output], rel=REL)
+
+
+def test_en_never_low_fails(tmp_path, capsys):
+    settings = {"seq_vlogic": {"en_high": 1.8, "en_low_at": "3u"}}
+    with pytest.raises(spice.SpiceError, match="seq_vlogic: EN never reads below 0.1 V"):
+        stage.bench_figures("sequencing", sequence(tmp_path, settings))
 
 
 def test_sequencing_table_missing_fails(sequence_folder, tmp_path, capsys):

@@ -15,7 +15,7 @@
 .param supply_r=50 decay=0 il_from=0 il_to=0.02
 .param cs_from=0 cs_to=10 a_start=3 b_start=2 a_stop=4.5 b_stop=0.5
 .param vds_pa=0.5 vds_na=0.6 vds_pb=0.7 vds_nb=0.8
-.param gpa_rise=20n gpa_fall=10n gna_rise=5n gna_fall=15n
+.param gpa_start=95n gpa_rise=20n gpa_fall=10n gna_rise=5n gna_fall=15n
 .param gpb_rise=7.5n gpb_fall=12.5n gnb_rise=25n gnb_fall=10n
 .param pha_rise=2.5n pha_fall=5n phb_rise=5n phb_fall=2.5n
 .param en_rise=7.5n en_fall=3.75n
@@ -48,7 +48,7 @@ vouta outa 0 pwl(0 {a_start} 2.9u {a_start} 3u {a_stop} 3.05u {5-vds_pa} 3.13u {
 
 * gates and shifter outputs inside the instance
 .subckt stage vss
-vgpa gpa vss pulse(5 0 95n {gpa_fall} {gpa_rise} {355n-gpa_fall} 1u)
+vgpa gpa vss pulse(5 0 {gpa_start} {gpa_fall} {gpa_rise} {355n-gpa_fall} 1u)
 vgna gna vss pulse(0 5 600n {gna_rise} {gna_fall} {350n-gna_rise} 1u)
 vgpb gpb vss pulse(5 0 595n {gpb_fall} {gpb_rise} {355n-gpb_fall} 1u)
 vgnb gnb vss pulse(0 5 100n {gnb_rise} {gnb_fall} {350n-gnb_rise} 1u)

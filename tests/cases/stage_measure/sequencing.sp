@@ -11,14 +11,15 @@
 *   leg B both on for high_on from 1200 ns, when high_amp is 1
 * The outputs peak at outa_peak and outb_peak once VDD is up, after a 3 V
 * step at 60 ns that VDD is too low to count. VDD delivers peak at 1.7 us.
+* EN is low throughout unless en_high sets it high until en_low_at.
 .param plateau=0.8 plateau_on=50n plateau_amp=0 high_on=20n high_amp=0
-.param outa_peak=0.2 outb_peak=0.1 peak=50m
+.param outa_peak=0.2 outb_peak=0.1 peak=50m en_high=0 en_low_at=1n
 
 * supplies and inputs
 vvdd vdd 0 pwl(0 0 100n 0 200n {plateau} 800n {plateau} 900n 5 2000n 5)
 ipeak vdd 0 pwl(0 0 1700n 0 1701n {peak} 1705n {peak} 1706n 0)
 vvlogic vlogic 0 1.8
-ven en 0 0
+ven en 0 pwl(0 {en_high} {en_low_at} {en_high} {en_low_at+1n} 0)
 
 * outputs
 vouta outa 0 pwl(0 0 50n 0 60n 3 70n 0 1500n 0 1510n {outa_peak} 1520n 0)
