@@ -257,6 +257,33 @@ JOBS ?= $(shell nproc)
 crossings: schematics | $(VENV)/ready
 	$(PY) -m gainbridge.crossings --jobs $(JOBS) --folder build/crossings
 
+# The stage's drive and overlap benches at the same crossings, plain, on the
+# switch cells' schematic netlists and judged by the bridge rows.
+.PHONY: crossings-stage
+
+crossings-stage: schematics $(SPICE) | $(VENV)/ready
+	$(PY) -m gainbridge.crossings --cell bridge --jobs $(JOBS) --folder build/crossings/bridge
+
+# The drive bench started from rest and read over periods 53 to 60, against
+# the preloaded window at tt, ss_hot and ff_cold. Its netlist is built with
+# the other schematics, but signoff holds no bench of it.
+.PHONY: from-rest
+
+schematics: build/benches/stage_drive_from_rest.spice
+
+from-rest: schematics $(SPICE) | $(VENV)/ready
+	$(PY) -m gainbridge.from_rest --jobs $(JOBS) --folder build/from_rest
+
+# ---------------------------------------------------------------- stage supply groups (not run by CI)
+
+# The drive bench with the stage fed by supply group, at tt, ss_hot and
+# ff_cold. The efficiency is summed from the groups, and the drivers and
+# logic are set against the sizing model's chain and fixed terms.
+.PHONY: stage-parts
+
+stage-parts: schematics $(SPICE) | $(VENV)/ready
+	$(PY) -m gainbridge.stage_parts --corner tt ss_hot ff_cold --folder build/stage_parts
+
 # ---------------------------------------------------------------- stand-in timing (not run by CI)
 
 STANDIN   := build/standin

@@ -58,7 +58,9 @@ them, are given in the table below.
        metal in the top cell, named as in the schematic.
      - ``signoff run --only faults`` must report each layout fault as a
        failed row on a printed figure.
-     - Not built yet. The top layout, the decks and the faults do not exist.
+     - Not covered. The decks and the three schematic faults exist (stage
+       datasheet); the top layout, its labels and the layout fault come in
+       unit 3.
    * - R2
      - A level-shifter pull-down cut from 10 µm to 1.5 µm or 1 µm (ss,
        125 °C, VDD 4.5 V, VLOGIC 1.62 V) leaves the switch-gate edges at
@@ -74,14 +76,14 @@ them, are given in the table below.
        not caught stays a listed miss.
      - The fault run at the three corners before the fault entry goes in,
        recorded in the fault's report.
-     - Not built yet. The level shifter exists and its outputs are buffered,
-       and on the interface's shifter bench a pull-down cut from 10 µm to
-       1 µm kept every output edge under 0.2% of the on-time at ss_hot, tt
-       and ff_cold, because the output inverters regenerate the edge. That
-       was a trial run of a changed netlist, which is not in the
-       repository. The fault is therefore expected to be a
-       listed miss. The drive deck and the fault entry come with the stage
-       schematic.
+     - Run, fault missed. The drive bench prints gate_edge_pct for both
+       edges of PHA_H, PHB_H and EN_H as well as of the four switch gates.
+       The patch cuts both pull-downs from 10 µm to 1 µm, the shifter still
+       flips, and its slowest output edge is 0.95 ns (0.26% of the on-time)
+       at ss_hot, because the shifter's outputs are buffered and the cut
+       pull-downs still beat the cross-coupled pfets by far (stage
+       datasheet, section 6). The fault is listed as
+       bridge:faults:level_shifter_pull_down_shrunk.
    * - R3
      - Extraction with "c" leaves out the power-path metal. A layout whose
        straps add 1 Ω costs 5.4 mW at ss_hot and falls to about 94.5%,
@@ -153,7 +155,14 @@ them, are given in the table below.
      - The simultaneous, 3 ns and glitch cases of the overlap deck at every
        corner and over 40 mismatch samples, with the peak VDD current
        printed.
-     - Not built yet. The interlock and the overlap deck do not exist.
+     - Covered on the schematic. The gating decodes the requests so that a
+       leg's two are never high together, and each grant waits for the
+       opposite gate to be sensed off and passes a delay cell (stage
+       datasheet, section 3). In the overlap bench the simultaneous and 3 ns
+       cases move no gate and the glitch case turns on one gate alone, at
+       every corner and over 40 samples at tt, with a peak VDD current of at
+       most 137 mA (stage datasheet, section 5). The run on the extracted
+       stage comes with unit 4.
    * - R7
      - The drive and overlap decks need the operating point, the switch size
        and the drivers, so the runtime that fixes the finger width arrived
@@ -207,7 +216,11 @@ them, are given in the table below.
        burst.
      - The end-of-burst bench (EN falling at the peak of the tank current,
        every node within a diode drop of the rails).
-     - Not built yet. The end-of-burst row and its bench do not exist.
+     - Covered on the schematic. The rows end_of_burst_excursion (at most
+       0.7 V beyond a rail) and end_of_burst_both_on hold at every corner,
+       with 0.62 V at ff_cold and a tank current of 133 mA at EN's fall
+       (stage datasheet, section 5). The run on the extracted stage comes
+       with unit 4.
    * - M3
      - A fixed 5 V preload of the series capacitor is 11% off at 4.5 V, the
        switch-resistance factor k was undefined, and correcting only the
@@ -263,7 +276,8 @@ them, are given in the table below.
      - No change is needed, because the standby budget built on the
        single-finger figure is conservative.
      - The standby deck against standby_current.
-     - Not built yet. The standby deck does not exist.
+     - Covered on the schematic. The standby bench draws at most 0.32 uA at
+       27 °C and 0.73 uA at 125 °C (stage datasheet, section 5).
 
 3 Cases from a later reading
 ============================
@@ -382,7 +396,11 @@ is marked covered only where its test or run has been done in full.
        peak VDD current to 500 mA.
      - Measurement tests on synthetic waveforms with both gates rising
        together, and the overlap deck's cases at every corner and sample.
-     - Not covered. The interlock and the overlap deck come in unit 2.
+     - Covered on the schematic. The synthetic tests of gainbridge.stage read
+       both gates rising together as a negative dead time, and the overlap
+       bench runs unloaded with the five cases at every corner and over 40
+       samples at tt. The overlap_current rows hold its peak VDD current to
+       500 mA (stage datasheet, section 5).
    * - S4
      - The shifter, interlock, switches and decks land in the first two
        units, but their faults were planned for the last.
@@ -392,8 +410,13 @@ is marked covered only where its test or run has been done in full.
        and all four are rerun on the merged netlist at closure.
      - signoff's faults check in each of those units, each patched copy run
        at the three corners first.
-     - Not covered. The three schematic faults fail rows of the drive and
-       overlap decks, which come in unit 2.
+     - Partly covered. The three schematic faults are [[fault]] entries of
+       signoff/bridge.toml, each run at the three corners by signoff's faults
+       check. The halved fingers fail efficiency_guaranteed (94.17% at
+       ss_hot) and the bypassed delay fails dead_time (0.72 ns at ff_cold);
+       the shrunk pull-down is not caught (R2). The gate-strap via fault
+       comes with the layout, and the reruns on the merged netlist at
+       closure.
    * - S5
      - Gate delays of 10 ns to 20 ns gave load power 2% to 4% high and
        efficiency 0.04 to 0.11 points low while the settle test passed,
@@ -458,8 +481,14 @@ the unit that builds its part, as given in the table below.
        and the VDD current stays under 500 mA.
      - Unit 2 (the sequencing bench on the stage schematic) and unit 4 (on
        the merged netlist).
-     - Not covered. The gating, drivers and stage schematic come in unit 2.
-       Pending key gainbridge:case:vdd_ramp_with_vlogic.
+     - Missed at ff_cold on the schematic. The sequencing bench ramps VDD
+       from 0 V with VLOGIC present in 1 ms and 10 us with EN low and in
+       10 us with the phases running. No run draws more than 114 mA from
+       VDD, but at ff_cold both gates of each leg sit 0.2 V to 0.8 V from
+       their off rails while VDD passes 1.0 V to 1.06 V, for 114 ns with EN
+       low and 55 ns with the phases running, so sequencing_both_on misses
+       (stage datasheet, section 5). Pending key
+       bridge:spec:sequencing_both_on.
    * - T2
      - The release came within 5 mV of 1.0 V at ff, 4.5 V and 125 °C and
        within 13 mV of 1.4 V at fs, 5.5 V and −40 °C, while 40 samples at tt
@@ -485,5 +514,7 @@ the unit that builds its part, as given in the table below.
        with the model's term at each corner, and the model takes the
        measured share.
      - Unit 2 (the drive bench), with the comparison in the sizing report.
-     - Not covered. The drive bench comes in unit 2. Pending key
-       gainbridge:case:driver_share.
+     - Measured, model not updated. The drivers take 0.082 to 0.104 over the
+       model's gate energy at the three corners, against 0.3, and the logic
+       0.05 mW to 0.07 mW, against 0.1 mW (sizing report, section 2.1). The
+       model still holds 0.3. Pending key gainbridge:case:driver_share.

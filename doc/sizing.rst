@@ -65,10 +65,62 @@ the conducting path of the full bridge is one switch of each type in series.
 
 The gates swing to the corner's V_DD, and R_u is taken at V_G = V_DD.
 Switching loss is left out because the bridge runs at its ideal class-DE point,
-as in the thesis. The tapered drivers are not designed yet, so the factor 0.3
-of P_chain is the plan's budget for them and stays an assumption until they
-are. At the block's size at ss_hot the chain takes 0.23 mW and the switch
-gates 0.78 mW, against 8.40 mW of conduction and 254.5 mW into the load.
+as in the thesis. The factor 0.3 of P_chain was the plan's budget for the
+tapered drivers before they were designed. At the block's size at ss_hot the
+chain takes 0.23 mW and the switch gates 0.78 mW, against 8.40 mW of
+conduction and 254.5 mW into the load.
+
+2.1 Driver share on the stage
+-----------------------------
+
+The drivers now exist (Full-bridge class-DE stage, section 2), and their
+energy was measured on the stage's drive bench with the supply split into
+groups (benches/stage/drive_parts.sp, ``make stage-parts``). Each group has
+its own source at VDD: the four switches, the four drivers, the gating with
+both interlocks, and the interface. The driver energy per period holds the
+switch gates' charge and the drivers' inner stages, so its excess over the
+model's P_gate/f is the measured counterpart of the factor 0.3. The figures
+are given below, from ``python -m gainbridge.stage_parts --corner tt ss_hot
+ff_cold`` on the stage schematic of the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver energy per period
+     - Model P_gate/f
+     - Measured share
+     - Gating, interlock and interface power
+   * - tt
+     - 1.060 nJ
+     - 0.961 nJ
+     - 0.104
+     - 0.060 mW
+   * - ss_hot
+     - 0.828 nJ
+     - 0.765 nJ
+     - 0.082
+     - 0.052 mW
+   * - ff_cold
+     - 1.302 nJ
+     - 1.187 nJ
+     - 0.096
+     - 0.065 mW
+
+The measured share lies between 0.08 and 0.11 at every corner, and the logic
+draws less than the model's 0.1 mW. The share also holds any difference
+between the model's C_G and the kit's gate charge, so it is not the taper
+alone. The same run sums the groups' energies into the efficiency, which
+agrees with the drive bench's within 0.0005 points at every corner (second
+simulation of the stage's efficiency).
+
+The model still holds the factor 0.3. With 0.11 in cells/switches/sizing.toml
+``python -m gainbridge.sizing --load A`` keeps the block at 114 and 206
+fingers, because the path row chose it, and raises its predicted efficiency
+at ss_hot from 96.400% to 96.453% (the chain from 0.233 mW to 0.085 mW). The
+unconstrained optimum moves from 280 to 303 fingers at tt and from 328 to 356
+at ss_hot, so the proof of section 7 and the figures of sections 5 and 7 must
+be run again with it. That change is open (gainbridge:case:driver_share).
 
 The conduction loss is derived here for the full bridge, because the thesis's
 equations 3.22 and 4.31 differ by a factor of 2. The series current is

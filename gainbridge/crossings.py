@@ -9,15 +9,17 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import interface, spice, waveform
+from . import interface, spice, stage, waveform
 from .tomlfile import load
 
 # ---------------------------------------------------------------- cases
 
-# The crossings that no corner of the specification reaches, each run plain
-# and over the mismatch samples. VLOGIC is the low end of its range at each.
-# sf at 4.5 V and 125 C is added to the architecture's four, because the low
-# supply, the hot end and the fast nfet each lower the release.
+# The crossings that no corner of the specification reaches. VLOGIC is the
+# low end of its range at each. sf at 4.5 V and 125 C is added to the
+# architecture's four, because the low supply, the hot end and the fast nfet
+# each lower the release. The stage's schematic holds no kit resistor or
+# capacitor, so the crossings of passives against transistors leave it as at
+# its corners and are not run.
 CASES = (
     spice.Corner("ss_cold_low", "ss", 4.5, -40, (("vlogic", 1.62),)),
     spice.Corner("ff_hot_low", "ff", 4.5, 125, (("vlogic", 1.62),)),
@@ -35,6 +37,7 @@ class Bench:
     name: str
     deck: str
     measure: object
+    cells: tuple = ()
 
 
 def ramp(folder):
@@ -46,10 +49,39 @@ def shifter(folder):
     return interface.shifter_figures(table, interface.on_time())
 
 
+def listed(found):
+    """Stage figures in the interface's form, so the samples' ranges read both alike."""
+    figures = interface.Figures()
+    for name, value in found.entries:
+        if name is None:
+            figures.note(value)
+        else:
+            figures.add(name, value)
+    return figures
+
+
+def drive(folder):
+    return listed(stage.bench_figures("drive", folder))
+
+
+def overlap(folder):
+    return listed(stage.bench_figures("overlap", folder))
+
+
 BENCHES = (
     Bench("ramp", "build/benches/interface_ramp.spice", ramp),
     Bench("shifter", "build/benches/interface_shifter.spice", shifter),
 )
+
+# The bridge netlist leaves out the switch cells, so their netlists are passed to each run.
+SWITCHES = ("build/spice/switch_n.spice", "build/spice/switch_p.spice")
+STAGE_BENCHES = (
+    Bench("drive", "build/benches/stage_drive.spice", drive, SWITCHES),
+    Bench("overlap", "build/benches/stage_overlap.spice", overlap, SWITCHES),
+)
+
+# the interface must be sampled at the crossings, the stage only where a row holds a window
+SUITES = {"interface": (BENCHES, True), "bridge": (STAGE_BENCHES, False)}
 
 
 # ---------------------------------------------------------------- limits
@@ -61,30 +93,68 @@ class Row:
     figure: str
     low: float
     high: float
+    at: tuple = ()
 
 
-def read_rows(path, cell, sampled=False):
+def spec_entries(path, outer=()):
+    """The [[spec]] tables of a configuration, those of the file it includes first.
+
+    The included path is read from the project's root, as signoff reads it."""
+    table = load(path, "sign-off configuration", spice.SpiceError)
+    chain = (*outer, Path(path).resolve())
+    entries = []
+    if "include" in table:
+        try:
+            included = spice.ROOT / table["include"]
+        except TypeError:
+            raise spice.SpiceError(f"the include of {path} is not a path: {table['include']!r}") from None
+        if included.resolve() in chain:
+            raise spice.SpiceError(f"{path} includes {included}, which includes it")
+        entries += spec_entries(included, chain)
+    return entries + list(table.get("spec", []))
+
+
+def read_rows(path, cell, sampled=False, required=True):
     """The rows of a sign-off configuration that hold the given cell, at corners or, sampled, over samples.
 
     A row that names its corners holds those corners alone, so no crossing is judged by it."""
-    table = load(path, "sign-off configuration", spice.SpiceError)
     rows = []
-    for entry in table.get("spec", []):
+    for entry in spec_entries(path):
         if entry.get("cell") != cell or ("samples" in entry) != sampled or "corners" in entry:
             continue
         try:
             bench, figure = str(entry["figure"]).split(".")
             low = float(entry.get("min", -math.inf))
             high = float(entry.get("max", math.inf))
-            rows.append(Row(str(entry["name"]), bench, figure, low, high))
-        except (KeyError, ValueError) as problem:
+            at = tuple(sorted((str(key), tuple(value if isinstance(value, list) else [value]))
+                              for key, value in entry.get("at", {}).items()))
+            rows.append(Row(str(entry["name"]), bench, figure, low, high, at))
+        except (KeyError, ValueError, AttributeError) as problem:
             raise spice.SpiceError(f"row {entry.get('name', '?')} of {path} is garbled: {problem!r}") from None
         if math.isinf(low) and math.isinf(high):
             raise spice.SpiceError(f"row {entry['name']} of {path} has neither min nor max")
-    if not rows:
+    if not rows and required:
         kind = "sampled row" if sampled else "row"
         raise spice.SpiceError(f"{path} holds no {kind} of cell {cell}")
     return rows
+
+
+def suite_rows(path, cell):
+    """The plain and sampled rows of a cell that fall on the benches run for it."""
+    benches, must_sample = SUITES[cell]
+    names = {bench.name for bench in benches}
+    rows = [row for row in read_rows(path, cell) if row.bench in names]
+    if not rows:
+        raise spice.SpiceError(f"{path} holds no row of cell {cell} on the benches {', '.join(sorted(names))}")
+    sampled_rows = [row for row in read_rows(path, cell, sampled=True, required=must_sample) if row.bench in names]
+    return rows, sampled_rows
+
+
+def holds_at(row, corner):
+    """Whether a row applies at a case. A row held at given settings applies only where each lists the case's value,
+    so a row held at 27 C judges no crossing."""
+    settings = {"temp": corner.temp, "vdd": corner.vdd, **dict(corner.params)}
+    return all(key in settings and settings[key] in values for key, values in row.at)
 
 
 def windowed(row):
@@ -96,10 +166,10 @@ def near(row, value):
     return windowed(row) and min(value - row.low, row.high - value) < (row.high - row.low) / 10
 
 
-def sampled_benches(rows, sampled_rows):
+def sampled_benches(rows, sampled_rows, required=True):
     """The benches run over the samples at every crossing: those that hold both a window and a sampled row."""
     benches = {row.bench for row in rows if windowed(row)} & {row.bench for row in sampled_rows}
-    if not benches:
+    if not benches and required:
         raise spice.SpiceError("no bench holds both a row with a window and a sampled row, so nothing is sampled")
     return benches
 
@@ -148,17 +218,17 @@ def spread(samples):
 
 def run_case(job):
     corner, bench, folder, seed = job
-    spice.run(bench.deck, folder, corner, seed=seed, options="klu")
+    spice.run(bench.deck, folder, corner, cells=bench.cells, seed=seed, options="klu")
     return corner.name, bench.name, seed, bench.measure(Path(folder))
 
 
-def jobs_of(folder, benches):
-    """One plain run of each bench at each case, and the samples of the given benches there."""
+def jobs_of(folder, sampled, benches=BENCHES):
+    """One plain run of each bench at each case, and the samples of the sampled benches there."""
     jobs = []
     for corner in CASES:
-        for bench in BENCHES:
+        for bench in benches:
             jobs.append((corner, bench, folder / corner.name / bench.name, None))
-            if bench.name in benches:
+            if bench.name in sampled:
                 jobs += [(corner, bench, folder / corner.name / f"{bench.name}_samples" / f"seed{seed:02d}", seed)
                          for seed in range(1, SAMPLES + 1)]
     return jobs
@@ -169,21 +239,32 @@ def verdict_line(row, verdict, where):
             f"{'met' if verdict.met else 'MISSED: ' + verdict.reason}{where}")
 
 
+def unjudged_line(row):
+    held = ", ".join(f"{key} {' or '.join(str(value) for value in values)}" for key, values in row.at)
+    return f"{row.name:34s} {row.bench}.{row.figure:22s} not judged here, the row is held at {held}"
+
+
+def figure_lines(bench, figures):
+    names = list(dict.fromkeys(name for name, _ in figures.values))
+    return [f"value {bench}.{name:22s} {', '.join(f'{value:.4g}' for value in figures.get(name))}" for name in names]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gainbridge.crossings",
-                                     description="The interface benches at the crossings, plain and over the "
-                                                 "mismatch samples, judged by the rows.")
+                                     description="A cell's benches at the crossings, plain and over the mismatch "
+                                                 "samples where a row holds a window, judged by its rows.")
     parser.add_argument("--config", default="signoff/bridge.toml")
-    parser.add_argument("--cell", default="interface")
+    parser.add_argument("--cell", default="interface", choices=sorted(SUITES))
     parser.add_argument("--folder", default="build/crossings")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
+    suite, must_sample = SUITES[arguments.cell]
     try:
-        rows = read_rows(arguments.config, arguments.cell)
-        sampled_rows = read_rows(arguments.config, arguments.cell, sampled=True)
-        benches = sampled_benches(rows, sampled_rows)
+        rows, sampled_rows = suite_rows(arguments.config, arguments.cell)
+        benches = sampled_benches(rows, sampled_rows, required=must_sample)
+        unsampled = [row.name for row in sampled_rows if row.bench not in benches]
         sampled_rows = [row for row in sampled_rows if row.bench in benches]
-        jobs = jobs_of(Path(arguments.folder), benches)
+        jobs = jobs_of(Path(arguments.folder), benches, suite)
         with ProcessPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(run_case, jobs))
     except spice.SpiceError as problem:
@@ -192,11 +273,16 @@ def main(argv=None):
 
     missed = checks = 0
     lines = []
+    if unsampled:
+        lines.append(f"not sampled: {', '.join(unsampled)}, as no row of their bench holds a window")
     for corner in CASES:
         plain = {bench: figures for name, bench, seed, figures in results if name == corner.name and seed is None}
         lines.append(f"== {corner.name}: {corner.process}, VDD {corner.vdd:g} V, "
                      f"VLOGIC {dict(corner.params)['vlogic']:g} V, {corner.temp:g} C")
         for row in rows:
+            if not holds_at(row, corner):
+                lines.append(unjudged_line(row))
+                continue
             figures = plain.get(row.bench)
             verdict = judge(row, figures.get(row.figure) if figures else [])
             missed += not verdict.met
@@ -204,12 +290,18 @@ def main(argv=None):
             close = verdict.met and near(row, verdict.worst)
             lines.append(verdict_line(row, verdict, "  (within a tenth of the window)" if close else ""))
         for bench, figures in plain.items():
+            lines += figure_lines(bench, figures)
             lines += [f"note: {bench}: {text}" for text in figures.notes]
+        if not benches:
+            continue
 
         lines.append(f"-- {corner.name}, {SAMPLES} mismatch samples (seeds 1 to {SAMPLES})")
         samples = {bench: [(seed, figures) for name, found, seed, figures in results
                            if name == corner.name and found == bench and seed is not None] for bench in benches}
         for row in sampled_rows:
+            if not holds_at(row, corner):
+                lines.append(unjudged_line(row))
+                continue
             verdict = judge_samples(row, samples[row.bench])
             missed += not verdict.met
             checks += 1

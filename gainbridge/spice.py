@@ -92,7 +92,9 @@ def compose(deck, corner, cells=(), seed=None, options="", lines=()):
     if not text or not text[0].startswith("*"):
         raise SpiceError(f"deck {deck} has no title line")
     title = text[0]
-    body = [line for line in text[1:] if line.strip().lower() != ".end"]
+
+    # signoff reads $ROOT in a deck as the project's root, so the same deck runs under both
+    body = [line.replace("$ROOT", str(ROOT)) for line in text[1:] if line.strip().lower() != ".end"]
     includes = []
     for path in cells:
         if not Path(path).is_file():

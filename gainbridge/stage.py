@@ -387,6 +387,10 @@ def overlap_figures(table):
             figures.note(f"case {code} leg {leg}: dead time {1e9 * least:.3g} ns")
             figures.add("dead_time_ns", 1e9 * least)
 
+    for code, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        figures.note(f"case {code}: peak VDD current {1000 * float(np.max(-table['i(vvdd)'][inside])):.3g} mA")
+
     peak, index = peak_current(table)
     holding = [code for code, (start, stop) in windows.items() if start <= time[index] <= stop]
     figures.add("peak_vdd_current_ma", 1000 * peak)

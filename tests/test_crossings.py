@@ -9,6 +9,7 @@ import pytest
 
 from gainbridge import crossings, spice
 from gainbridge.interface import Figures
+from gainbridge.stage import Figures as StageFigures
 
 CASES = Path("tests/cases/crossings")
 WINDOW = crossings.Row("window", "ramp", "release_v", 1.0, 1.4)
@@ -55,7 +56,13 @@ def test_every_sample_of_every_sampled_bench_has_its_own_folder(tmp_path):
     assert sorted({job[3] for job in sampled}) == list(range(1, crossings.SAMPLES + 1))
 
 
-@pytest.mark.parametrize("name", ["no_bound.toml", "garbled_figure.toml", "missing.toml"])
+def test_rows_of_an_included_file_come_first():
+    rows, _ = crossings.suite_rows(CASES / "including.toml", "bridge")
+    assert [row.name for row in rows] == ["efficiency", "dead_time", "gate_edge_cold", "load_power"]
+
+
+@pytest.mark.parametrize("name", ["no_bound.toml", "garbled_figure.toml", "garbled_at.toml", "missing.toml",
+                                  "include_missing.toml", "include_itself.toml", "include_garbled.toml"])
 def test_garbled_or_missing_rows_fail(name):
     with pytest.raises(spice.SpiceError):
         crossings.read_rows(CASES / name, "interface")
@@ -64,6 +71,86 @@ def test_garbled_or_missing_rows_fail(name):
 def test_a_cell_with_no_rows_fails():
     with pytest.raises(spice.SpiceError):
         crossings.read_rows(CASES / "rows.toml", "absent_cell")
+
+
+# ---------------------------------------------------------------- stage rows
+
+def test_stage_rows_of_the_benches_run_without_named_corners():
+    rows, sampled = crossings.suite_rows(CASES / "bridge_rows.toml", "bridge")
+    assert [row.name for row in rows] == ["efficiency", "dead_time", "gate_edge_cold"]
+    assert [row.name for row in sampled] == ["dead_time_mismatch"]
+
+
+def test_the_project_judges_the_drive_and_overlap_rows_of_the_bridge():
+    rows, sampled = crossings.suite_rows("signoff/bridge.toml", "bridge")
+    assert {row.name for row in rows} == {"efficiency", "efficiency_guaranteed", "load_power", "gate_edge",
+                                          "dead_time", "overlap_current"}
+    assert {row.name for row in sampled} == {"dead_time_mismatch", "overlap_current_mismatch"}
+    assert crossings.sampled_benches(rows, sampled, required=False) == set()
+
+
+def test_a_stage_row_with_a_window_samples_its_bench():
+    window = crossings.Row("dead_window", "overlap", "dead_time_ns", 5.0, 20.0)
+    sampled = [crossings.Row("dead_time_mismatch", "overlap", "dead_time_ns", 5.0, math.inf)]
+    assert crossings.sampled_benches([window], sampled, required=False) == {"overlap"}
+
+
+def test_a_cell_whose_rows_are_all_on_benches_not_run_fails():
+    with pytest.raises(spice.SpiceError, match="no row of cell bridge"):
+        crossings.suite_rows(CASES / "stage_only.toml", "bridge")
+
+
+def test_stage_runs_carry_the_switch_cells_and_no_samples(tmp_path):
+    jobs = crossings.jobs_of(tmp_path, set(), crossings.STAGE_BENCHES)
+    assert len(jobs) == 2 * len(crossings.CASES)
+    assert all(job[1].cells == crossings.SWITCHES and job[3] is None for job in jobs)
+    assert len({job[2] for job in jobs}) == len(jobs)
+
+
+@pytest.mark.parametrize("measure", [crossings.drive, crossings.overlap])
+def test_a_missing_stage_run_fails(tmp_path, measure):
+    with pytest.raises(spice.SpiceError):
+        measure(tmp_path)
+
+
+def test_a_garbled_overlap_table_fails(tmp_path):
+    (tmp_path / "overlap.data").write_text("time v(vdd)\n0 garbled\n")
+    with pytest.raises(spice.SpiceError):
+        crossings.overlap(tmp_path)
+
+
+def test_stage_figures_keep_their_values_and_notes_in_order():
+    found = StageFigures()
+    found.add("dead_time_ns", 9.0)
+    found.note("case 1 leg A")
+    found.add("dead_time_ns", 7.5)
+    figures = crossings.listed(found)
+    assert figures.get("dead_time_ns") == [9.0, 7.5] and figures.notes == ["case 1 leg A"]
+    assert crossings.figure_lines("overlap", figures) == ["value overlap.dead_time_ns           9, 7.5"]
+
+
+# ---------------------------------------------------------------- rows held at settings
+
+COLD, HOT = crossings.CASES[0], crossings.CASES[1]
+
+
+@pytest.mark.parametrize("at, cold, hot", [
+    ((), True, True),
+    ((("temp", (27,)),), False, False),
+    ((("temp", (-40, 27, 125)),), True, True),
+    ((("temp", (-40,)),), True, False),
+    ((("temp", (125,)), ("vdd", (4.5,))), False, True),
+    ((("vlogic", (1.62,)),), True, True),
+    ((("vlogic", (1.8,)),), False, False),
+    ((("cload", ("1p",)),), False, False)])
+def test_a_row_held_at_settings_judges_only_the_cases_that_match(at, cold, hot):
+    row = crossings.Row("row", "drive", "gate_edge_pct", -math.inf, 2.0, at)
+    assert crossings.holds_at(row, COLD) is cold and crossings.holds_at(row, HOT) is hot
+
+
+def test_the_project_interface_rows_hold_at_every_case():
+    rows = crossings.read_rows("signoff/bridge.toml", "interface")
+    assert all(crossings.holds_at(row, corner) for row in rows for corner in crossings.CASES)
 
 
 # ---------------------------------------------------------------- verdicts

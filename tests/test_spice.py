@@ -82,6 +82,14 @@ def test_missing_cell_netlist_fails(tmp_path):
         spice.compose(deck, spice.Corner("tt", "tt", 5.0, 27.0), [tmp_path / "switch_n.spice"])
 
 
+def test_root_in_a_deck_is_the_project(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title $ROOT\n.include $ROOT/build/benches/point_a.inc\n.end\n")
+    text = spice.compose(deck, None)
+    assert f".include {spice.ROOT}/build/benches/point_a.inc" in text
+    assert text.startswith("* title $ROOT\n")
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title\nr1 a 0 1\n.end\n")

@@ -267,6 +267,9 @@ def test_peak_vdd_current_takes_the_larger_pulse(tmp_path, first, second, peak, 
     found = figures("overlap", "overlap.sp", tmp_path, peak_first=first, peak_second=second)
     assert found.get("peak_vdd_current_ma") == pytest.approx([peak], rel=REL)
     assert any(note.startswith("peak VDD current") and note.endswith(f"in case {case}") for note in found.notes)
+    cases = {note.split(":")[0]: note for note in found.notes if ": peak VDD current" in note}
+    assert cases["case 2"] == f"case 2: peak VDD current {float(first[:-1]):.3g} mA"
+    assert cases["case 4"] == f"case 4: peak VDD current {float(second[:-1]):.3g} mA"
 
 
 def test_marker_code_missing_fails(overlap_folder, tmp_path, capsys):
