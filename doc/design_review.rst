@@ -231,8 +231,11 @@ them, are given in the table below.
        3.19), and the efficiency is E_load / (E_supply − ΔE_stored).
      - The synthetic-deck tests of the measurements, and the drive deck
        compared with a start from rest.
-     - Not built yet. The drive deck, its measurements and the comparison do
-       not exist.
+     - Covered on the schematic. The preload follows {vdd} and k
+       (benches/preload.inc), the synthetic tests of gainbridge.stage catch a
+       doubled power and a swapped sign of the stored energy, and the drive
+       bench agrees with a start from rest within 0.008 points (stage
+       datasheet, section 8).
    * - M4
      - Thin-oxide input inverters fall outside the 5 V device set and the
        primitive library.
@@ -425,8 +428,14 @@ is marked covered only where its test or run has been done in full.
      - The drive deck shifts the preload by the measured PHA-to-gate delay,
        and the run from rest is compared once at every corner.
      - The from-rest comparison at the three corners.
-     - Not covered. The drive deck comes in unit 2. The interface adds
-       0.8 ns to 3.5 ns of delay (interface datasheet).
+     - Covered on the schematic. The drive bench shifts the preload by the
+       gates' turn-off delay measured at its corner (3.2 ns to 5.8 ns). With
+       the turn-on delay (9.9 ns to 26 ns), which carries the interlock's
+       dead time, the preloaded window read the load power 2.7% to 5.5% low
+       against a start from rest while its settle test passed. With the
+       turn-off delay ``make from-rest`` gives the efficiency within
+       0.008 points and the load power within 0.9% of periods 53 to 60 from
+       rest at the three corners (stage datasheet, section 8).
    * - S6
      - At the gate label the driver's output stage sits in parallel with the
        switch, so an impedance reading gives about 149 Ω with or without the
@@ -514,7 +523,7 @@ the unit that builds its part, as given in the table below.
        with the model's term at each corner, and the model takes the
        measured share.
      - Unit 2 (the drive bench), with the comparison in the sizing report.
-     - Measured, model not updated. The drivers take 0.082 to 0.104 over the
+     - Measured, model not updated. The drivers take 0.090 to 0.108 over the
        model's gate energy at the three corners, against 0.3, and the logic
        0.05 mW to 0.07 mW, against 0.1 mW (sizing report, section 2.1). The
        model still holds 0.3. Pending key gainbridge:case:driver_share.

@@ -92,26 +92,26 @@ ff_cold`` on the stage schematic of the commit that adds this section.
      - Measured share
      - Gating, interlock and interface power
    * - tt
-     - 1.060 nJ
+     - 1.065 nJ
      - 0.961 nJ
-     - 0.104
+     - 0.108
      - 0.060 mW
    * - ss_hot
-     - 0.828 nJ
+     - 0.834 nJ
      - 0.765 nJ
-     - 0.082
+     - 0.090
      - 0.052 mW
    * - ff_cold
-     - 1.302 nJ
+     - 1.305 nJ
      - 1.187 nJ
-     - 0.096
+     - 0.099
      - 0.065 mW
 
-The measured share lies between 0.08 and 0.11 at every corner, and the logic
+The measured share lies between 0.09 and 0.11 at every corner, and the logic
 draws less than the model's 0.1 mW. The share also holds any difference
 between the model's C_G and the kit's gate charge, so it is not the taper
 alone. The same run sums the groups' energies into the efficiency, which
-agrees with the drive bench's within 0.0005 points at every corner (second
+agrees with the drive bench's within 0.0001 points at every corner (second
 simulation of the stage's efficiency).
 
 The model still holds the factor 0.3. With 0.11 in cells/switches/sizing.toml

@@ -192,9 +192,9 @@ The benches are listed below.
      - Stimulus
      - Figures
    * - drive
-     - a first 300 ns run measures the delay from PHA to GPA at the corner,
-       then transducer A is preloaded at the gates' timing and driven for
-       periods 1 to 8
+     - a first 300 ns run with the load off measures the delay from PHA
+       falling to GPA rising at the corner, then transducer A is preloaded at
+       PHA's rise plus that delay and driven for periods 1 to 8
      - efficiency_pct, load_power_mw and settle_pct over periods 5 to 8,
        gate_edge_pct of both edges of the four gates and of PHA_H, PHB_H and
        EN_H, turn_on_vds_v of each switch, gate_delay_ns
@@ -231,9 +231,17 @@ neither gate of a leg leaves its band prints no dead time for the leg and
 says so. In the sequencing runs a leg's bands are only judged while VDD is at
 least 1 V.
 
-The drive bench reads gate edges and turn-on instants over one period that
-starts a quarter period before the window's last, because the preload puts
-the turn-on of GPA and GNB at whole periods.
+The preload starts the series branch with no current and C_S charged, which
+is the tank's state where its current crosses zero. In the stage that
+instant follows PHA by the gates' turn-off delay, not by their turn-on
+delay, because the interlock adds its dead time to every turn-on while the
+current's phase is set by the turn-offs. With the turn-on delay (15.2 ns at
+tt) the current at the preload instant was 9 mA, the tank settled with its
+7.8 us time constant, and periods 5 to 8 read the load power 2.7% to 5.5%
+below a start from rest while the settle test passed (section 8). The drive
+bench reads gate edges and turn-on instants over one period that starts a
+quarter period before the window's last, because the gates switch near
+whole periods.
 
 Beyond the specification's rows, signoff/bridge.toml holds the project rows
 below, each at every corner.
@@ -339,9 +347,7 @@ slowest of PHA_H, PHB_H and EN_H.
 
 The turn-on edges are the slow ones (GPA falling, GNA rising, 2.2 ns to
 3.2 ns), because each driver's last stage is skewed towards holding its
-switch off. At tt the low sides turn on at 0.31 V and the high sides at
-0.02 V or less. Transducer B is measured over periods 13 to 16, because from
-its preload the load energy of periods 7 and 8 still differs by 0.6% to 1%.
+switch off.
 
 5.2 Dead time and overlap current
 ---------------------------------
@@ -536,8 +542,8 @@ to catch it.
 The efficiency was computed a second time from the stage with its supply
 split into four groups (switches, drivers, gating with interlocks, and the
 interface) and VLOGIC, in ``make stage-parts``. The groups' energies sum to
-the drive bench's efficiency within 0.0005 points at each corner, and the
-switches lose 6.5 mW (tt), 7.1 mW (ss_hot) and 6.2 mW (ff_cold). The same run
+the drive bench's efficiency within 0.0001 points at each corner, and the
+switches lose 6.8 mW (tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run
 gives the drivers' share against the sizing model (sizing report, section
 2.1).
 
@@ -548,3 +554,104 @@ GNA reaches 0.5 V at 216.545 ns, 12.443 ns apart, which is the bench's
 
 The synthetic tables of tests/test_stage_measure.py hold every figure of
 gainbridge.stage against hand values.
+
+8 Crossings and the start from rest
+===================================
+
+``make crossings-stage`` runs the drive and overlap benches at the crossings
+that no corner reaches, with VLOGIC at 1.62 V, and judges every bridge row
+of those benches. The stage's schematic holds no kit resistor or capacitor,
+so the crossings of passives against transistors do not move it and are not
+run. The figures are given below, from the run on the schematics and benches
+of the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Efficiency
+     - Load power
+     - Gate edge
+     - Dead time
+     - Overlap current
+   * - ss, 4.5 V, −40 °C
+     - 97.82%
+     - 258.3 mW
+     - 0.65%
+     - 12.2 ns
+     - 99.8 mA
+   * - ff, 4.5 V, 125 °C
+     - 96.95%
+     - 255.9 mW
+     - 0.86%
+     - 17.1 ns
+     - 79.4 mA
+   * - sf, 5.5 V, −40 °C
+     - 98.00%
+     - 387.0 mW
+     - 0.60%
+     - 8.6 ns
+     - 135.7 mA
+   * - fs, 5.5 V, −40 °C
+     - 98.01%
+     - 387.0 mW
+     - 0.64%
+     - 8.5 ns
+     - 136.5 mA
+   * - sf, 4.5 V, 125 °C
+     - 96.84%
+     - 255.6 mW
+     - 0.87%
+     - 19.6 ns
+     - 78.8 mA
+
+All 30 row checks are met, and the least dead time is 8.5 ns (fs, 5.5 V,
+−40 °C). Mismatch samples are run at a crossing only where a figure comes
+within a tenth of a two-sided window of its limit, and no row of these
+benches has a two-sided window, so none are run.
+
+``make from-rest`` runs the drive bench without its preload for 60 us and
+measures periods 53 to 60 (benches/stage/drive_from_rest.sch), against the
+preloaded window of periods 5 to 8. The comparison is given below, from the
+same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Efficiency from rest
+     - Preloaded
+     - Load power from rest
+     - Preloaded
+   * - tt
+     - 97.577%
+     - 97.576%
+     - 319.95 mW
+     - 318.28 mW (−0.52%)
+   * - ss_hot
+     - 96.753%
+     - 96.761%
+     - 254.68 mW
+     - 255.13 mW (+0.18%)
+   * - ff_cold
+     - 98.054%
+     - 98.050%
+     - 390.82 mW
+     - 387.33 mW (−0.89%)
+
+The efficiency agrees within 0.008 points and the load power within 0.9%.
+Each run from rest costs about 160 CPU-s against 27 CPU-s preloaded.
+
+9 Not covered yet
+=================
+
+The following are open and listed in signoff/pending.
+
+* The layouts of the gating, interlock, delay cell, drivers and the top
+  cell come with unit 3, so every row holds on the schematic only.
+* sequencing_both_on misses at ff_cold (section 5.4).
+* The shrunk pull-down fault is not caught (section 6).
+* The sizing model still counts the driver chain at 0.3 of the gate energy
+  against the measured 0.09 to 0.11 (sizing report, section 2.1).
+* The crossings and the start from rest are run on the schematic; their
+  reruns on the extracted stage come with unit 4.

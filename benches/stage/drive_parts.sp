@@ -34,7 +34,7 @@ vvlogic  VLOGIC  0 {vlogic}
 
 ven      EN 0 pwl(0 {vlogic*(1-pre)} 20n {vlogic*(1-pre)} 21n {vlogic} 250n {vlogic} 251n {vlogic*(1-pre)})
 vpha_run PHA pha_pre pulse({vlogic*(1-pre)} 0 {on_time-shift} {tr} {tr} {period-on_time-tr} {period})
-vpha_pre pha_pre 0 pwl(0 0 100n 0 101n {vlogic*pre})
+vpha_pre pha_pre 0 pwl(0 0 100n 0 101n {vlogic*pre} 200n {vlogic*pre} 201n 0)
 vphb     PHB 0 pulse(0 {vlogic*(1-pre)} {period/2-shift} {tr} {tr} {on_time-tr} {period})
 c0       a OUTB {c0_load} m=1
 rs       a s1 {rs_load} m=1
@@ -64,11 +64,12 @@ set wr_vecnames
 * Ten digits are written, as signoff writes the drive bench's tables, so both efficiencies read alike.
 set numdgt=10
 
-* PHA-to-gate delay
+* turn-off delay from PHA falling to GPA rising, as in the drive bench
 tran 0.1n 300n
 let half_logic = vlogic_v / 2
 let half_supply = vdd_v / 2
-meas tran delay trig v(pha) val=$&half_logic rise=1 targ v(gpa) val=$&half_supply fall=1
+meas tran delay_on trig v(pha) val=$&half_logic rise=1 targ v(gpa) val=$&half_supply fall=1
+meas tran delay trig v(pha) val=$&half_logic fall=1 targ v(gpa) val=$&half_supply rise=1
 if delay <= 0
   echo note: the PHA-to-gate delay was not found
 end

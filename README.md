@@ -39,6 +39,8 @@ reports.
 | `python -m gainbridge.operating_point --load A` | class-DE frequency, duty ratio, peak current and load power | doc/operating_point.rst |
 | `python -m gainbridge.ideal_bridge --load A` | switch voltage at turn-on in an ideal-switch transient | doc/operating_point.rst |
 | `python -m gainbridge.sizing --load A` | finger-count optimum, the block's size and contact columns with the layout's path resistance | doc/sizing.rst |
+| `signoff sim signoff/bridge.toml drive --schematic` | one stage bench at every corner (drive, drive_b, overlap, standby, sequencing, end_of_burst); `python -m gainbridge.stage BENCH --folder RUN` reprints a run's figures | doc/stage.rst |
+| `make stage-parts` | the drive bench with the stage's supply split into groups: efficiency from their sum and the drivers' share against the sizing model, at the three corners | doc/sizing.rst, doc/stage.rst |
 | `make crossings` | the interface benches at the process-temperature crossings, and the ramp bench over 40 mismatch samples at each, judged by the interface rows (about 3 minutes on 8 cores) | doc/interface.rst |
 | `make crossings-stage` | the stage's drive and overlap benches at the same crossings, judged by the bridge rows (about 4 CPU-minutes) | build/crossings/bridge/report.txt |
 | `make from-rest` | efficiency and load power of the drive bench started from rest, periods 53 to 60, against the preloaded window at tt, ss_hot and ff_cold (about 10 CPU-minutes) | build/from_rest/report.txt |
