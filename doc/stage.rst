@@ -101,16 +101,19 @@ and L in um. Every device has L = 0.5 um unless the table says otherwise.
      - grant NANDs and inverters
      - NAND pfets and series nfets W = 2, inverter pfet W = 2, nfet W = 1
    * - delay_cell
-     - charging pfet
-     - W = 2
+     - input inverter, IN to inb
+     - pfet W = 2, nfet W = 1
    * - delay_cell
-     - discharging nfet
-     - W = 0.42, L = 12
+     - charging pfet, gate at inb
+     - W = 0.42, L = 6
    * - delay_cell
-     - nfet MOS capacitor on the delay node
+     - discharging nfet, gate at inb
+     - W = 1
+   * - delay_cell
+     - nfet MOS capacitor from the delay node to VSS
      - W = 4, L = 6
    * - delay_cell
-     - output inverter
+     - two output inverters
      - pfet W = 2, nfet W = 1
    * - driver_p
      - three inverters, ON to GP
@@ -119,8 +122,8 @@ and L in um. Every device has L = 0.5 um unless the table says otherwise.
      - four inverters, ON to GN
      - nfet and pfet W = 1 and 2.5, 3 and 7.5, 10 and 25, 80 and 60
 
-The control path holds 120 devices (gating 36, each interlock 18 and its
-two delay cells 10, each driver_p 6, each driver_n 8), and the interface 71.
+The control path holds 136 devices (gating 36, each interlock 18 and its
+two delay cells 18, each driver_p 6, each driver_n 8), and the interface 71.
 
 3 Operation
 ===========
@@ -156,10 +159,17 @@ A granted request waits until the opposite gate of its leg is sensed off. GN
 is sensed by an inverter whose wide nfet against a long pfet switches only
 once GN is near VSS, and GP by an inverter whose wide pfet against a long
 nfet switches only once GP is near VDD. Each grant then passes a delay cell,
-which delays its rising edge by the discharge of a MOS capacitor through a
-long nfet and passes its falling edge within a gate delay. A request shorter
+which delays its rising edge by the charge of a MOS capacitor through a long
+pfet and passes its falling edge within three gate delays. A request shorter
 than the delay never reaches the driver, so a glitch is swallowed. The sense
 path and the delay together give the dead time of section 5.
+
+The delay node rests at VSS, held there by its capacitor to VSS, so both
+grants start low while VDD rises from 0 V. A first design discharged the
+node from VDD through a long nfet instead. Its node started at VSS, so both
+delay cells of a leg put out a high command as VDD passed 1 V, and at
+ff_cold both gates of each leg left their off bands for 114 ns in a 10 us
+VDD ramp (section 5.4).
 
 3.3 Drivers
 -----------
