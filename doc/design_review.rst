@@ -161,7 +161,7 @@ them, are given in the table below.
        datasheet, section 3). In the overlap bench the simultaneous and 3 ns
        cases move no gate and the glitch case turns on one gate alone, at
        every corner and over 40 samples at tt, with a peak VDD current of at
-       most 137 mA (stage datasheet, section 5). The run on the extracted
+       most 141 mA (stage datasheet, section 5). The run on the extracted
        stage comes with unit 4.
    * - R7
      - The drive and overlap decks need the operating point, the switch size
@@ -218,7 +218,7 @@ them, are given in the table below.
        every node within a diode drop of the rails).
      - Covered on the schematic. The rows end_of_burst_excursion (at most
        0.7 V beyond a rail) and end_of_burst_both_on hold at every corner,
-       with 0.62 V at ff_cold and a tank current of 133 mA at EN's fall
+       with 0.58 V at ff_cold and a tank current of 135 mA at EN's fall
        (stage datasheet, section 5). The run on the extracted stage comes
        with unit 4.
    * - M3
@@ -234,7 +234,7 @@ them, are given in the table below.
      - Covered on the schematic. The preload follows {vdd} and k
        (benches/preload.inc), the synthetic tests of gainbridge.stage catch a
        doubled power and a swapped sign of the stored energy, and the drive
-       bench agrees with a start from rest within 0.008 points (stage
+       bench agrees with a start from rest within 0.009 points (stage
        datasheet, section 8).
    * - M4
      - Thin-oxide input inverters fall outside the 5 V device set and the
@@ -280,7 +280,7 @@ them, are given in the table below.
        single-finger figure is conservative.
      - The standby deck against standby_current.
      - Covered on the schematic. The standby bench draws at most 0.32 uA at
-       27 °C and 0.73 uA at 125 °C (stage datasheet, section 5).
+       27 °C and 0.74 uA at 125 °C (stage datasheet, section 5).
 
 3 Cases from a later reading
 ============================
@@ -415,8 +415,8 @@ is marked covered only where its test or run has been done in full.
        at the three corners first.
      - Partly covered. The three schematic faults are [[fault]] entries of
        signoff/bridge.toml, each run at the three corners by signoff's faults
-       check. The halved fingers fail efficiency_guaranteed (94.17% at
-       ss_hot) and the bypassed delay fails dead_time (0.72 ns at ff_cold);
+       check. The halved fingers fail efficiency_guaranteed (94.10% at
+       ss_hot) and the bypassed delay fails dead_time (0.68 ns at ff_cold);
        the shrunk pull-down is not caught (R2). The gate-strap via fault
        comes with the layout, and the reruns on the merged netlist at
        closure.
@@ -429,12 +429,12 @@ is marked covered only where its test or run has been done in full.
        and the run from rest is compared once at every corner.
      - The from-rest comparison at the three corners.
      - Covered on the schematic. The drive bench shifts the preload by the
-       gates' turn-off delay measured at its corner (3.2 ns to 5.8 ns). With
+       gates' turn-off delay measured at its corner (3.2 ns to 5.9 ns). With
        the turn-on delay (9.9 ns to 26 ns), which carries the interlock's
        dead time, the preloaded window read the load power 2.7% to 5.5% low
        against a start from rest while its settle test passed. With the
        turn-off delay ``make from-rest`` gives the efficiency within
-       0.008 points and the load power within 0.9% of periods 53 to 60 from
+       0.009 points and the load power within 0.9% of periods 53 to 60 from
        rest at the three corners (stage datasheet, section 8).
    * - S6
      - At the gate label the driver's output stage sits in parallel with the
@@ -490,14 +490,14 @@ the unit that builds its part, as given in the table below.
        and the VDD current stays under 500 mA.
      - Unit 2 (the sequencing bench on the stage schematic) and unit 4 (on
        the merged netlist).
-     - Missed at ff_cold on the schematic. The sequencing bench ramps VDD
-       from 0 V with VLOGIC present in 1 ms and 10 us with EN low and in
-       10 us with the phases running. No run draws more than 114 mA from
-       VDD, but at ff_cold both gates of each leg sit 0.2 V to 0.8 V from
-       their off rails while VDD passes 1.0 V to 1.06 V, for 114 ns with EN
-       low and 55 ns with the phases running, so sequencing_both_on misses
-       (stage datasheet, section 5). Pending key
-       bridge:spec:sequencing_both_on.
+     - Covered on the schematic. The sequencing bench ramps VDD from 0 V
+       with VLOGIC present in 1 ms and 10 us with EN low and in 10 us with
+       the phases running, and no leg has both gates out of their off bands
+       at any corner, with at most 136 mA from VDD (stage datasheet, section
+       5.4). The first delay cell started high as VDD passed 1 V, which put
+       both gates of each leg out of their bands for 114 ns at ff_cold; the
+       delay cell was redrawn to start low. The run on the merged netlist
+       comes with unit 4.
    * - T2
      - The release came within 5 mV of 1.0 V at ff, 4.5 V and 125 °C and
        within 13 mV of 1.4 V at fs, 5.5 V and −40 °C, while 40 samples at tt
@@ -523,7 +523,10 @@ the unit that builds its part, as given in the table below.
        with the model's term at each corner, and the model takes the
        measured share.
      - Unit 2 (the drive bench), with the comparison in the sizing report.
-     - Measured, model not updated. The drivers take 0.090 to 0.108 over the
-       model's gate energy at the three corners, against 0.3, and the logic
-       0.05 mW to 0.07 mW, against 0.1 mW (sizing report, section 2.1). The
-       model still holds 0.3. Pending key gainbridge:case:driver_share.
+     - Covered on the schematic. The drivers take 0.102 (tt), 0.087
+       (ss_hot) and 0.115 (ff_cold) over the model's gate energy, and the
+       logic 0.06 mW to 0.08 mW against the model's 0.1 mW (sizing report,
+       section 2.1). The model, run at tt and ss_hot, now takes a chain
+       factor of 0.11 in place of 0.3. The block
+       stays at 114 and 206 fingers, and the sizing proof passes on A, D and
+       F with the new optima (sizing report, section 7).

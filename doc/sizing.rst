@@ -17,11 +17,11 @@ lies within 1.5 points of the highest efficiency predicted at ss_hot, predicts
 at least 95.5% there and meets the 0.15 ohm path-resistance row, with the
 layout's resistance in the model and 0.020 ohm of the row set aside for the
 top-level routing (section 9). The path row sets the size. The knee alone
-would allow 105 fingers and the 95.5% floor 86.
+would allow 109 fingers and the 95.5% floor 85.
 
-The model predicts 97.22% at tt and 96.40% at ss_hot for the stage with this
-layout and the driver chain, against 97.67% at the ss_hot optimum of 328
-fingers, and 93.73% at ss_hot with half the fingers. The drawn cells add
+The model predicts 97.27% at tt and 96.45% at ss_hot for the stage with this
+layout and the driver chain, against 97.83% at the ss_hot optimum of 356
+fingers, and 93.75% at ss_hot with half the fingers. The drawn cells add
 0.0538 ohm (switch_n) and 0.0760 ohm (switch_p) to the path with their buses
 taken along their length (``make breakdown`` on Magic's full rc extraction),
 so a conducting pair and the routing budget come to 0.1498 ohm. With one label
@@ -30,8 +30,8 @@ at the middle of each bus, as ``make`` measures them, they add 0.071 ohm and
 
 The earlier block of 101 and 182 fingers with one contact column was sized
 without the layout. Its cells and the routing budget come to 0.250 ohm in
-the same measurement, and the model with the layout predicts 96.80% for it at
-tt and 95.88% at ss_hot (``--fingers 101 --columns 1``). Section 9 gives the
+the same measurement, and the model with the layout predicts 96.85% for it at
+tt and 95.93% at ss_hot (``--fingers 101 --columns 1``). Section 9 gives the
 old and new figures side by side and every attempt.
 
 Unless another command is named, every figure below is printed by
@@ -59,68 +59,17 @@ the conducting path of the full bridge is one switch of each type in series.
 * P_cond = (R_path/R_S)·P_L·(1 − φ/π + sin 2φ/(2π)).
 * P_gate = 2·f·(n·C_GN + p·C_GP)·V_DD², because each of the four gates is
   charged and discharged once a period.
-* P_chain = 0.3·P_gate for the inner stages of the tapered drivers, and
-  P_fixed = 0.1 mW for the level shifters, interlock and logic.
+* P_chain = 0.11·P_gate for the drivers' energy beyond the switch gates'
+  own (section 2.1), and P_fixed = 0.1 mW for the level shifters, interlock
+  and logic.
 * η = P_L/(P_L + P_cond + P_gate + P_chain + P_fixed).
 
 The gates swing to the corner's V_DD, and R_u is taken at V_G = V_DD.
 Switching loss is left out because the bridge runs at its ideal class-DE point,
-as in the thesis. The factor 0.3 of P_chain was the plan's budget for the
-tapered drivers before they were designed. At the block's size at ss_hot the
-chain takes 0.23 mW and the switch gates 0.78 mW, against 8.40 mW of
+as in the thesis. The factor 0.11 of P_chain is the largest driver share
+measured on the stage, rounded up (section 2.1). At the block's size at ss_hot
+the chain takes 0.085 mW and the switch gates 0.78 mW, against 8.40 mW of
 conduction and 254.5 mW into the load.
-
-2.1 Driver share on the stage
------------------------------
-
-The drivers now exist (Full-bridge class-DE stage, section 2), and their
-energy was measured on the stage's drive bench with the supply split into
-groups (benches/stage/drive_parts.sp, ``make stage-parts``). Each group has
-its own source at VDD: the four switches, the four drivers, the gating with
-both interlocks, and the interface. The driver energy per period holds the
-switch gates' charge and the drivers' inner stages, so its excess over the
-model's P_gate/f is the measured counterpart of the factor 0.3. The figures
-are given below, from ``python -m gainbridge.stage_parts --corner tt ss_hot
-ff_cold`` on the stage schematic of the commit that adds this section.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Driver energy per period
-     - Model P_gate/f
-     - Measured share
-     - Gating, interlock and interface power
-   * - tt
-     - 1.065 nJ
-     - 0.961 nJ
-     - 0.108
-     - 0.060 mW
-   * - ss_hot
-     - 0.834 nJ
-     - 0.765 nJ
-     - 0.090
-     - 0.052 mW
-   * - ff_cold
-     - 1.305 nJ
-     - 1.187 nJ
-     - 0.099
-     - 0.065 mW
-
-The measured share lies between 0.09 and 0.11 at every corner, and the logic
-draws less than the model's 0.1 mW. The share also holds any difference
-between the model's C_G and the kit's gate charge, so it is not the taper
-alone. The same run sums the groups' energies into the efficiency, which
-agrees with the drive bench's within 0.0001 points at every corner (second
-simulation of the stage's efficiency).
-
-The model still holds the factor 0.3. With 0.11 in cells/switches/sizing.toml
-``python -m gainbridge.sizing --load A`` keeps the block at 114 and 206
-fingers, because the path row chose it, and raises its predicted efficiency
-at ss_hot from 96.400% to 96.453% (the chain from 0.233 mW to 0.085 mW). The
-unconstrained optimum moves from 280 to 303 fingers at tt and from 328 to 356
-at ss_hot, so the proof of section 7 and the figures of sections 5 and 7 must
-be run again with it. That change is open (gainbridge:case:driver_share).
 
 The conduction loss is derived here for the full bridge, because the thesis's
 equations 3.22 and 4.31 differ by a factor of 2. The series current is
@@ -134,6 +83,63 @@ when its R_SW is read as the whole path, and agrees only when R_SW is one
 switch's resistance. tests/test_sizing_model.py compares the expression with a
 numerical integral at three duty ratios and with equation 4.31 at D = 0.25,
 and section 6 compares it with ngspice.
+
+2.1 Driver share on the stage
+-----------------------------
+
+The drivers now exist (Full-bridge class-DE stage, section 2), and their
+energy was measured on the stage's drive bench with the supply split into
+groups (benches/stage/drive_parts.sp, ``make stage-parts``). Each group has
+its own source at VDD: the four switches, the four drivers, the gating with
+both interlocks, and the interface. The driver energy per period holds the
+switch gates' charge and the drivers' inner stages, so its excess over the
+model's P_gate/f is the measured counterpart of the chain factor. The figures
+are given below, from ``python -m gainbridge.stage_parts --corner tt ss_hot
+ff_cold`` on the stage schematic of the commit that adds this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver energy per period
+     - Model P_gate/f
+     - Measured share
+     - Gating, interlock and interface power
+   * - tt
+     - 1.058 nJ
+     - 0.961 nJ
+     - 0.102
+     - 0.080 mW
+   * - ss_hot
+     - 0.831 nJ
+     - 0.765 nJ
+     - 0.087
+     - 0.063 mW
+   * - ff_cold
+     - 1.324 nJ
+     - 1.187 nJ
+     - 0.115
+     - 0.084 mW
+
+The measured share lies between 0.087 and 0.115, and the logic draws less
+than the model's 0.1 mW at every corner. The share also holds any difference
+between the model's C_G and the kit's gate charge, so it is not the taper
+alone. The same run sums the groups' energies into the efficiency, which
+agrees with the drive bench's within 0.002 points at every corner (second
+simulation of the stage's efficiency).
+
+The model is run at tt and ss_hot, so it takes the larger share of those
+two corners rounded up, 0.11, in cells/switches/sizing.toml, in place of the
+plan's budget of 0.3, and keeps P_fixed at 0.1 mW. At ff_cold the drivers
+take 0.115, which the model does not use. ``python -m
+gainbridge.sizing --load A`` keeps the block at 114 and 206 fingers, because
+the path row chose it, and its predicted efficiency rises from 97.219% to
+97.274% at tt and from 96.400% to 96.453% at ss_hot, with the chain at ss_hot
+down from 0.233 mW to 0.085 mW. The unconstrained optimum moves from 280 to
+303 fingers at tt and from 328 to 356 at ss_hot, the knee from 105 to 109 and
+the floor from 86 to 85. Large-F's own block follows its knee from 122 to 127
+fingers. The model's figures in sections 1, 5, 7 and 9 are those of 0.11
+unless an earlier run is named, and the proof passes with it (section 7.2).
 
 3 Unit finger
 =============
@@ -301,23 +307,23 @@ line takes about 2.5 s.
      - Block at ss_hot: n, p, η
      - Half of the block at ss_hot: n, η
    * - A
-     - 280, 505, 97.99%
-     - 328, 592, 97.67%
-     - 105, 86, 114
-     - 114, 206, 96.40%
-     - 57, 93.73%
+     - 303, 547, 98.13%
+     - 356, 642, 97.83%
+     - 109, 85, 114
+     - 114, 206, 96.45%
+     - 57, 93.75%
    * - large-D
-     - 247, 446, 97.99%
-     - 290, 523, 97.67%
-     - 93, 76, 114
-     - 114, 206, 96.69%
-     - 57, 94.34%
+     - 268, 484, 98.13%
+     - 315, 568, 97.83%
+     - 97, 75, 114
+     - 114, 206, 96.75%
+     - 57, 94.37%
    * - large-F
-     - 330, 596, 98.05%
-     - 388, 700, 97.73%
-     - 122, 97, 114
-     - 122, 220, 96.25%
-     - 61, 93.38%
+     - 358, 646, 98.19%
+     - 421, 760, 97.88%
+     - 127, 96, 114
+     - 127, 229, 96.40%
+     - 63, 93.60%
 
 The predicted efficiency against n is plotted below, from ``python
 tools/plot_sizing.py`` (``make sizing-figure``), with the layout of the chosen
@@ -326,7 +332,7 @@ column count. Circles mark the optima and squares the block at ss_hot.
 .. image:: figures/sizing_efficiency.png
 
 The curve is flat near the optimum, so the block saves about two thirds of
-the area and of C_SW for 1.27 points at ss_hot. The thesis makes a similar
+the area and of C_SW for 1.37 points at ss_hot. The thesis makes a similar
 trade in its Case II (233 fingers at 96% against 480 at 97%). For the block
 of transducer A the path row sets the size, and for large-F the knee does.
 The block is sized for transducer A. With its 114 fingers and two columns the
@@ -341,17 +347,17 @@ model predicts the figures in the table below (``python -m gainbridge.sizing
      - η at ss_hot
      - Below the highest ss_hot figure of the load
    * - A
-     - 97.22%
-     - 96.40%
-     - 1.27 points
+     - 97.27%
+     - 96.45%
+     - 1.37 points
    * - large-D
-     - 97.43%
-     - 96.69%
-     - 0.97 points
+     - 97.49%
+     - 96.75%
+     - 1.07 points
    * - large-F
-     - 96.98%
-     - 96.05%
-     - 1.68 points
+     - 97.02%
+     - 96.10%
+     - 1.79 points
 
 6 Second sources
 ================
@@ -457,7 +463,7 @@ when the load energy of the last two periods differs by more than 0.5%.
 
 The simulated efficiency is E_load/(E_VDD + E_gate − ΔE_stored), the same
 quantity as the model's except that the model also carries the driver chain
-and the fixed 0.1 mW (0.33 mW at ss_hot at the block's size, about 0.12
+and the fixed 0.1 mW (0.19 mW at ss_hot at the block's size, about 0.07
 points). An ideal ramp source gets
 back the energy it puts into a gate, so E_gate is V_DD times the charge each
 gate source delivers, which is what a driver draws from its supply
@@ -470,11 +476,12 @@ within 0.1 point of it. The proof passes when the simulated efficiency at the
 tool's count lies within 1 point of the best simulated.
 
 Unless another command is named, every figure of this section is from one
-``make proof``, pinned to four of the 8-core machine's cores and sharing them
-with other work, on the same tree as the unit-finger table committed with
-this report. The target runs ``python -m gainbridge.sizing.proof --load NAME
---block`` for A, D and F, with ``--turn-on --per-finger 114`` for A, and took
-108.9 s of wall time and 280 s of CPU time. The runs are listed in
+``make proof``, pinned to two of the 8-core machine's cores (``taskset -c 2,3
+make proof``) and sharing the machine with other work, on the same tree as the
+unit-finger table and the settings committed with this report. The target
+runs ``python -m gainbridge.sizing.proof --load NAME --block`` for A, D and F,
+with ``--turn-on --per-finger 114`` for A, and took 139.1 s of wall time and
+227 s of CPU time. The runs are listed in
 build/proof/NAME.csv.
 
 7.2 Result
@@ -492,34 +499,39 @@ The proof passes on all three loads, as given in the table below.
      - Gap
      - Runs
    * - A
-     - 280
-     - 97.987%
-     - 280, 97.987%
+     - 303
+     - 98.009%
+     - 303, 98.009%
      - 0.000 points
      - 10
    * - large-D
-     - 247
-     - 98.020%
-     - 247, 98.020%
+     - 268
+     - 98.049%
+     - 268, 98.049%
      - 0.000 points
-     - 11
+     - 10
    * - large-F
-     - 330
-     - 98.048%
-     - 330, 98.048%
+     - 358
+     - 98.055%
+     - 358, 98.055%
      - 0.000 points
-     - 11
+     - 10
 
 The simulated and predicted efficiencies are plotted below (``python
-tools/plot_proof.py``, run by ``make proof``). At tt the model lies within
-0.06 points of ngspice in every run below 460 fingers, and at ss_hot with half
-the fingers it reads 0.04 to 0.12 points high (section 7.3). From 467 fingers
-up it reads 0.03 to 0.43 points high. There the layout's resistance is most
-of the path and the larger C_SW lowers the duty ratio, and the resistors at
-the drains also dissipate while the load current swings the output nodes in
-the dead time, which the model leaves out. One run of the decks at 560 and
-1,120 fingers without the resistors, outside ``make proof`` and not kept,
-brought the model back within 0.06 points.
+tools/plot_proof.py``, run by ``make proof``). The model reads high in every
+run. At tt it lies 0.02 to 0.09 points above ngspice up to 253 fingers, 0.08
+to 0.21 points from 268 to 429 fingers around the optima, and 0.24 to 1.79
+points from 506 fingers up. At ss_hot with half the fingers it reads 0.07 to
+0.14 points high (section 7.3). The bench leaves out the chain and the fixed
+loss, which lower the model's figure, so the conduction and gate terms alone
+read higher still. With the factor 0.3 the larger chain hid part of this, and
+the model lay within 0.06 points of ngspice below 460 fingers in the earlier
+proof. Above about 500 fingers the layout's resistance is most of the path and
+the larger C_SW lowers the duty ratio, and the resistors at the drains also
+dissipate while the load current swings the output nodes in the dead time,
+which the model leaves out. One run of the decks at 560 and 1,120 fingers
+without the resistors, made with the factor 0.3 outside ``make proof`` and not
+kept, brought the model back within 0.06 points.
 
 .. image:: figures/proof_efficiency.png
 
@@ -535,7 +547,7 @@ than 1 point below the best of the three.
 -------------------------------------------
 
 The block's size and half of it are compared in the table below. A and D
-use the cells' 114 and 206 fingers, and F its own block of 122.
+use the cells' 114 and 206 fingers, and F its own block of 127 and 229.
 
 .. list-table::
    :header-rows: 1
@@ -544,23 +556,23 @@ use the cells' 114 and 206 fingers, and F its own block of 122.
      - tt, model and ngspice
      - ss_hot, model and ngspice
    * - A, 114
-     - 97.219%, 97.234%
-     - 96.400%, 96.421%
+     - 97.274%, 97.234%
+     - 96.453%, 96.421%
    * - A, 57
-     - 95.253%, 95.239%
-     - 93.726%, 93.646%
+     - 95.280%, 95.239%
+     - 93.752%, 93.646%
    * - large-D, 114
-     - 97.424%, 97.455%
-     - 96.693%, 96.724%
+     - 97.487%, 97.455%
+     - 96.754%, 96.724%
    * - large-D, 57
-     - 95.712%, 95.722%
-     - 94.340%, 94.299%
-   * - large-F, 122
-     - 97.116%, 97.128%
-     - 96.245%, 96.241%
-   * - large-F, 61
-     - 94.998%, 94.946%
-     - 93.383%, 93.260%
+     - 95.743%, 95.722%
+     - 94.370%, 94.299%
+   * - large-F, 127
+     - 97.244%, 97.210%
+     - 96.403%, 96.353%
+   * - large-F, 63
+     - 95.168%, 95.091%
+     - 93.600%, 93.461%
 
 With half the fingers, transducer A simulates 93.65% at ss_hot, 1.35 points
 below the datasheet's 95% row, so the planted halved-fingers fault is
@@ -733,16 +745,16 @@ rings of both arrays.
      - η at tt and ss_hot
      - Area
    * - 1
-     - 112, 91, 217
+     - 116, 89, 217
      - 217, 392
      - 0.0564 + 0.0734 ohm, 0.1498 ohm
-     - 97.85%, 97.39%
+     - 97.95%, 97.49%
      - 23,297 um²
    * - 2 (chosen)
-     - 105, 86, 114
+     - 109, 85, 114
      - 114, 206
      - 0.0538 + 0.0760 ohm, 0.1498 ohm
-     - 97.22%, 96.40%
+     - 97.27%, 96.45%
      - 17,195 um²
 
 The one-column candidate was not drawn. Its metal is the value measured at
@@ -882,8 +894,8 @@ sections 1 to 9 on the cells.
      - not computed
      - old ``python -m gainbridge.sizing``
    * - η at tt and ss_hot, model with layout
-     - 96.80%, 95.88%
-     - 97.22%, 96.40%
+     - 96.85%, 95.93%
+     - 97.27%, 96.45%
      - ``python -m gainbridge.sizing --load A --fingers N --columns C``
    * - η at tt and ss_hot, ngspice, ideal gates
      - 97.295%, 96.400% (no layout)

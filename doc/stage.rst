@@ -306,58 +306,70 @@ slowest of PHA_H, PHB_H and EN_H.
      - ff_cold
    * - efficiency_pct, transducer A
      - at least 95 (guaranteed), 80
-     - 97.58
-     - 96.79
-     - 98.05
+     - 97.57
+     - 96.76
+     - 98.04
    * - load_power_mw, transducer A
      - at least 150
-     - 309.0
-     - 241.4
-     - 380.5
+     - 318.2
+     - 255.1
+     - 387.2
    * - supply power (mW)
      -
-     - 318.6
-     - 251.4
-     - 390.5
+     - 326.7
+     - 263.1
+     - 396.6
    * - settle_pct
      - at most 0.5
-     - 0.25
-     - 0.36
-     - 0.21
+     - 0.05
+     - 0.03
+     - 0.10
    * - gate edge, % of on-time (ns)
      - at most 2
-     - 0.70 (2.54)
-     - 0.89 (3.22)
+     - 0.68 (2.46)
+     - 0.88 (3.19)
      - 0.61 (2.18)
    * - shifter edge, % of on-time (ns)
      - at most 2
      - 0.19 (0.69)
      - 0.28 (1.00)
      - 0.14 (0.51)
-   * - turn_on_vds_v, largest switch
+   * - turn_on_vds_v, high sides
+     - 
+     - 0.19
+     - 0.16
+     - 0.06
+   * - turn_on_vds_v, low sides
      - at most 1.0 at tt
-     - 0.313
-     - 0.401
-     - 0.413
-   * - PHA-to-GPA delay (ns)
+     - 0.42
+     - 0.48
+     - 0.39
+   * - PHA to GPA turn-off delay (ns), the preload's shift
      -
-     - 15.2
-     - 26.0
-     - 9.9
+     - 4.2
+     - 5.9
+     - 3.2
+   * - PHA to GPA turn-on delay (ns)
+     -
+     - 16.7
+     - 25.9
+     - 11.6
    * - efficiency_pct, transducer B (stretch)
      - at least 80
      - 97.40
-     - 96.53
-     - 97.91
+     - 96.54
+     - 97.89
    * - load_power_mw, transducer B
      -
-     - 273.9
-     - 217.2
-     - 335.2
+     - 273.2
+     - 218.0
+     - 333.4
 
 The turn-on edges are the slow ones (GPA falling, GNA rising, 2.2 ns to
 3.2 ns), because each driver's last stage is skewed towards holding its
-switch off.
+switch off. The turn-on delay exceeds the turn-off delay by the interlock's
+dead time. At tt the high sides turn on with OUTA 0.19 V above VDD and the
+low sides with OUTA 0.42 V above VSS.
 
 5.2 Dead time and overlap current
 ---------------------------------
@@ -376,29 +388,28 @@ leg has only one gate moving and prints no dead time.
      - ss_hot
      - ff_cold
    * - 1, complements, leg A
-     - 12.4 ns
+     - 14.0 ns
      - 22.4 ns
-     - 7.6 ns
+     - 9.4 ns
    * - 1, complements, leg B
-     - 13.0 ns
-     - 23.2 ns
-     - 8.0 ns
+     - 14.4 ns
+     - 23.1 ns
+     - 9.7 ns
    * - 2, PHB 10 ns early, leg A
-     - 21.1 ns
+     - 22.6 ns
      - 30.8 ns
-     - 16.5 ns
+     - 18.2 ns
    * - 2, PHB 10 ns early, leg B
-     - 21.6 ns
-     - 31.5 ns
-     - 16.8 ns
+     - 23.0 ns
+     - 31.3 ns
+     - 18.4 ns
 
-Over the 40 mismatch samples at tt the least dead time is 12.34 ns (sample
-21) and the greatest 21.70 ns. The dead time is at least 7.6 ns, against the
-row's 5 ns and the intended 8 ns to 15 ns of the complement case, which ss_hot
-exceeds at 22 ns to 23 ns.
+Over the 40 mismatch samples at tt the least dead time is 13.81 ns (sample
+2) and the greatest 23.17 ns. The complement case lies inside the intended
+8 ns to 15 ns at tt and ff_cold and reaches 23 ns at ss_hot.
 
 The peak VDD current of each case, outputs unloaded, is given below. The
-row overlap_current allows 500 mA, while a double grant of a leg draws about
+rows overlap_current allow 500 mA, while a double grant of a leg draws about
 3.5 A.
 
 .. list-table::
@@ -410,30 +421,30 @@ row overlap_current allows 500 mA, while a double grant of a leg draws about
      - ff_cold
      - tt, 40 samples
    * - 1
-     - 104 mA
-     - 71.5 mA
-     - 135 mA
-     - 89.8 mA to 112 mA
-   * - 2
      - 108 mA
-     - 77.1 mA
-     - 137 mA
-     - 106 mA to 113 mA
+     - 79.3 mA
+     - 138 mA
+     - 81.9 mA to 114 mA
+   * - 2
+     - 111 mA
+     - 83.3 mA
+     - 140 mA
+     - 110 mA to 115 mA
    * - 3
      - 3.2 mA
      - 1.8 mA
      - 4.8 mA
-     - 3.0 mA to 3.2 mA
+     - 2.9 mA to 3.2 mA
    * - 4
-     - 1.7 mA
+     - 1.8 mA
      - 1.1 mA
      - 2.4 mA
      - 1.7 mA to 2.1 mA
    * - 5
-     - 107 mA
-     - 75.0 mA
-     - 135 mA
-     - 91.3 mA to 113 mA
+     - 109 mA
+     - 81.2 mA
+     - 141 mA
+     - 100 mA to 114 mA
 
 5.3 Standby
 -----------
@@ -453,9 +464,9 @@ The supply current with EN, PHA and PHB low is given below. The row allows
      - 0.145 uA
      - 0.321 uA
    * - 125 °C
-     - 0.325 uA
-     - 0.174 uA
-     - 0.730 uA
+     - 0.330 uA
+     - 0.175 uA
+     - 0.743 uA
 
 5.4 Sequencing
 --------------
@@ -472,44 +483,42 @@ current.
      - ss_hot
      - ff_cold
    * - VLOGIC falls and returns
-     - 0 ns, 47.2 mA
-     - 0 ns, 31.0 mA
-     - 0 ns, 31.6 mA
+     - 0 ns, 60.7 mA
+     - 0 ns, 31.2 mA
+     - 0 ns, 31.8 mA
    * - VDD ramp of 1 ms, EN low
-     - 0 ns, 0.001 mA
-     - 0 ns, 0.002 mA
-     - 0 ns, 0.002 mA
+     - 0 ns, 0.018 mA
+     - 0 ns, 0.005 mA
+     - 0 ns, 0.034 mA
    * - VDD ramp of 10 us, EN low
+     - 0 ns, 2.1 mA
      - 0 ns, 1.6 mA
-     - 0 ns, 1.3 mA
-     - 114 ns, 1.7 mA
+     - 0 ns, 2.7 mA
    * - VDD ramp of 10 us, phases running
-     - 0 ns, 105 mA
-     - 0 ns, 77.7 mA
-     - 54.8 ns, 114 mA
+     - 0 ns, 108 mA
+     - 0 ns, 83.5 mA
+     - 0 ns, 136 mA
 
 Once EN reads low in the VLOGIC run, both outputs stay below 10 nV while the
 shifters hold EN and PHA high from before the drop (row sequencing_output).
-In the fast EN-low ramps the outputs follow VDD up to 1.45 V (tt), 1.18 V
-(ss_hot) and 1.59 V (ff_cold) while VDD is 1.1 V to 1.25 V, below the gate
+In the fast EN-low ramps the outputs follow VDD up to 0.95 V (tt), 0.77 V
+(ss_hot) and 1.03 V (ff_cold) while VDD is 1.16 V to 1.34 V, below the gate
 drive the low-side switches need, and return to VSS as VDD rises further.
 
-The row sequencing_both_on misses at ff_cold. While VDD passes 1.0 V to
-1.06 V in 10 us, the switch gates sit 0.2 V to 0.8 V from their off rails,
-because no driver stage has a device above threshold yet, and the band of
-10% of VDD is only 0.1 V wide. In those stretches VDD delivers at most
-0.36 mA with EN low and 0.056 mA with the phases running, so neither leg
-conducts through both switches. The miss is listed in signoff/pending as
-bridge:spec:sequencing_both_on.
+With the first delay cell (section 3.2) the row missed at ff_cold: both
+delay cells of a leg put out a high command as VDD passed 1 V, and both
+gates of each leg sat 0.2 V to 0.8 V from their off rails for 114 ns in the
+EN-low ramp and 55 ns with the phases running, while VDD delivered at most
+0.36 mA. The present cell starts low, and every ramp reads 0 ns.
 
 5.5 End of burst
 ----------------
 
-EN falls 3.25 periods into a preloaded drive, at 121 mA (tt), 109 mA
-(ss_hot) and 133 mA (ff_cold) of tank current. Both low sides turn on after
+EN falls 3.25 periods into a preloaded drive, at 122 mA (tt), 110 mA
+(ss_hot) and 135 mA (ff_cold) of tank current. Both low sides turn on after
 the interlock's dead time, and the current decays through them. OUTA, OUTB
-and the four gates pass a rail by at most 0.46 V (tt), 0.12 V (ss_hot) and
-0.62 V (ff_cold), each the forward drop of a switch's body diode during the
+and the four gates pass a rail by at most 0.41 V (tt), 0.10 V (ss_hot) and
+0.58 V (ff_cold), each the forward drop of a switch's body diode during the
 dead time, against the row's 0.7 V. No leg has both gates out of their bands.
 
 6 Faults
@@ -529,11 +538,11 @@ on the schematic item at the three corners.
    * - switch_fingers_halved
      - 57 and 103 fingers in cells/switches/params.toml
      - efficiency_guaranteed
-     - caught, 94.17% at ss_hot (95.71% tt, 96.63% ff_cold)
+     - caught, 94.10% at ss_hot (95.68% tt, 96.61% ff_cold)
    * - dead_time_bypassed
      - both delay cells of the interlock bypassed
      - dead_time
-     - caught, 0.72 ns at ff_cold (1.39 ns ss_hot, 0.94 ns tt)
+     - caught, 0.68 ns at ff_cold (0.90 ns tt, 1.31 ns ss_hot)
    * - level_shifter_pull_down_shrunk
      - both shifter pull-downs cut from 10 um to 1 um
      - gate_edge
@@ -542,7 +551,7 @@ on the schematic item at the three corners.
 The shrunk pull-down is not caught. Its nfets still beat the 0.42/2
 cross-coupled pfets by far, and the smaller drains load the shifter's
 internal nodes less, so its output edges stay below 1 ns and the PHA-to-GPA
-delay shortens by 0.2 ns to 0.4 ns. The fault stays listed as
+turn-off delay shortens by 0.4 ns to 0.8 ns. The fault stays listed as
 bridge:faults:level_shifter_pull_down_shrunk, and the design is not changed
 to catch it.
 
@@ -552,7 +561,7 @@ to catch it.
 The efficiency was computed a second time from the stage with its supply
 split into four groups (switches, drivers, gating with interlocks, and the
 interface) and VLOGIC, in ``make stage-parts``. The groups' energies sum to
-the drive bench's efficiency within 0.0001 points at each corner, and the
+the drive bench's efficiency within 0.002 points at each corner, and the
 switches lose 6.8 mW (tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run
 gives the drivers' share against the sizing model (sizing report, section
 2.1).
@@ -587,35 +596,35 @@ of the commit that adds this section.
    * - ss, 4.5 V, −40 °C
      - 97.82%
      - 258.3 mW
-     - 0.65%
-     - 12.2 ns
-     - 99.8 mA
+     - 0.66%
+     - 13.4 ns
+     - 106.6 mA
    * - ff, 4.5 V, 125 °C
      - 96.95%
-     - 255.9 mW
+     - 255.8 mW
      - 0.86%
-     - 17.1 ns
-     - 79.4 mA
+     - 18.3 ns
+     - 84.7 mA
    * - sf, 5.5 V, −40 °C
-     - 98.00%
+     - 97.99%
      - 387.0 mW
-     - 0.60%
-     - 8.6 ns
-     - 135.7 mA
+     - 0.59%
+     - 10.2 ns
+     - 138.2 mA
    * - fs, 5.5 V, −40 °C
      - 98.01%
-     - 387.0 mW
-     - 0.64%
-     - 8.5 ns
-     - 136.5 mA
+     - 386.9 mW
+     - 0.63%
+     - 10.3 ns
+     - 139.8 mA
    * - sf, 4.5 V, 125 °C
      - 96.84%
-     - 255.6 mW
-     - 0.87%
-     - 19.6 ns
-     - 78.8 mA
+     - 255.5 mW
+     - 0.86%
+     - 20.0 ns
+     - 83.4 mA
 
-All 30 row checks are met, and the least dead time is 8.5 ns (fs, 5.5 V,
+All 30 row checks are met, and the least dead time is 10.2 ns (sf, 5.5 V,
 −40 °C). Mismatch samples are run at a crossing only where a figure comes
 within a tenth of a two-sided window of its limit, and no row of these
 benches has a two-sided window, so none are run.
@@ -634,23 +643,24 @@ same commit.
      - Load power from rest
      - Preloaded
    * - tt
-     - 97.577%
-     - 97.576%
-     - 319.95 mW
-     - 318.28 mW (−0.52%)
+     - 97.573%
+     - 97.572%
+     - 319.89 mW
+     - 318.19 mW (−0.53%)
    * - ss_hot
-     - 96.753%
-     - 96.761%
-     - 254.68 mW
-     - 255.13 mW (+0.18%)
+     - 96.750%
+     - 96.759%
+     - 254.69 mW
+     - 255.06 mW (+0.15%)
    * - ff_cold
-     - 98.054%
-     - 98.050%
-     - 390.82 mW
-     - 387.33 mW (−0.89%)
+     - 98.044%
+     - 98.039%
+     - 390.76 mW
+     - 387.24 mW (−0.90%)
 
-The efficiency agrees within 0.008 points and the load power within 0.9%.
-Each run from rest costs about 160 CPU-s against 27 CPU-s preloaded.
+The efficiency agrees within 0.009 points and the load power within 0.9%.
+Each run from rest costs about 190 CPU-s against 39 CPU-s preloaded, on a
+machine shared with other runs.
 
 9 Not covered yet
 =================
@@ -659,9 +669,6 @@ The following are open and listed in signoff/pending.
 
 * The layouts of the gating, interlock, delay cell, drivers and the top
   cell come with unit 3, so every row holds on the schematic only.
-* sequencing_both_on misses at ff_cold (section 5.4).
 * The shrunk pull-down fault is not caught (section 6).
-* The sizing model still counts the driver chain at 0.3 of the gate energy
-  against the measured 0.09 to 0.11 (sizing report, section 2.1).
 * The crossings and the start from rest are run on the schematic; their
   reruns on the extracted stage come with unit 4.

@@ -161,7 +161,7 @@ def test_settings_of_the_block():
 
 @pytest.mark.parametrize("change, words", [
     (lambda text: text.replace('pfet_ratio  = "least_loss"', 'pfet_ratio  = "widest"'), "pfet_ratio"),
-    (lambda text: text.replace("chain_factor = 0.3", "chain_factor = 0.3x"), "garbled|cannot|parse|TOML"),
+    (lambda text: text.replace("chain_factor = 0.11", "chain_factor = 0.11x"), "garbled|cannot|parse|TOML"),
     (lambda text: text.replace("points   = 121", "points   = 5"), "at least 9"),
     (lambda text: text.replace('corner      = "ss_hot"', 'corner      = "ff_cold"'), "not among"),
     (lambda text: text.replace("knee_points = 1.5", ""), "incomplete"),
