@@ -1,5 +1,5 @@
 # ============================================================================
-# test_dead_time_reading.py     overlap bench dead time against a hand reading
+# test_dead_time_reading.py     overlap dead time against its listed samples
 # ============================================================================
 
 from pathlib import Path
@@ -29,7 +29,7 @@ CUT = Path("tests/cases/stage_measure/overlap_tt_case1.data")
 # dip to show that no second reading arises.
 GPA_OFF_NS  = 204.10178
 GNA_ON_NS   = 216.54519
-HAND_NS     = 12.4434
+READ_NS     = 12.4434
 AGREEMENT_NS = 0.05
 
 
@@ -51,9 +51,9 @@ def test_instants_read_from_the_rows(cut):
     assert [1e9 * instant for instant in left] == [pytest.approx(GNA_ON_NS, abs=1e-4)]
 
 
-def test_leg_reading_against_the_hand_value(cut):
+def test_leg_reading_against_the_listed_samples(cut):
     time = cut["time"]
     readings, reason = stage.leg_readings(time, stage.gate(cut, "gpa"), stage.gate(cut, "gna"),
                                           stage.supply_of(cut, "cut's"), time[0], time[-1])
     assert reason is None
-    assert [1e9 * reading for reading in readings] == [pytest.approx(HAND_NS, abs=AGREEMENT_NS)]
+    assert [1e9 * reading for reading in readings] == [pytest.approx(READ_NS, abs=AGREEMENT_NS)]
