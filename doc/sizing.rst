@@ -95,7 +95,7 @@ both interlocks, and the interface. The driver energy per period holds the
 switch gates' charge and the drivers' inner stages, so its excess over the
 model's P_gate/f is the measured counterpart of the chain factor. The figures
 are given below, from ``python -m gainbridge.stage_parts --corner tt ss_hot
-ff_cold`` on the stage schematic of the commit that adds this section.
+ff_cold`` on the stage schematic of commit 0ad0fc2.
 
 .. list-table::
    :header-rows: 1

@@ -285,8 +285,9 @@ below, each at every corner.
 =========
 
 Every figure of this section is from ``signoff run signoff/bridge.toml``
-(``make``) on the schematic netlist, with the schematics and benches of the
-commit that adds this section. The limits are the specification's and the
+(``make``) on the schematic netlist at commit 0ad0fc2, whose schematics and
+benches are the ones described here. The ``.ci/run`` of commit 108c9e2 on a
+clean clone wrote the same row table. The limits are the specification's and the
 project rows of section 4.
 
 5.1 Drive
@@ -581,8 +582,8 @@ gainbridge.stage against hand values.
 that no corner reaches, with VLOGIC at 1.62 V, and judges every bridge row
 of those benches. The stage's schematic holds no kit resistor or capacitor,
 so the crossings of passives against transistors do not move it and are not
-run. The figures are given below, from the run on the schematics and benches
-of the commit that adds this section.
+run. The figures are given below, from a run on the schematics and benches
+of commit 0ad0fc2.
 
 .. list-table::
    :header-rows: 1
@@ -631,8 +632,8 @@ benches has a two-sided window, so none are run.
 
 ``make from-rest`` runs the drive bench without its preload for 60 us and
 measures periods 53 to 60 (benches/stage/drive_from_rest.sch), against the
-preloaded window of periods 5 to 8. The comparison is given below, from the
-same commit.
+preloaded window of periods 5 to 8. The comparison is given below, from a
+run on commit 0ad0fc2.
 
 .. list-table::
    :header-rows: 1
