@@ -73,11 +73,9 @@ BENCHES = (
     Bench("shifter", "build/benches/interface_shifter.spice", shifter),
 )
 
-# The bridge netlist leaves out the switch cells, so their netlists are passed to each run.
-SWITCHES = ("build/spice/switch_n.spice", "build/spice/switch_p.spice")
 STAGE_BENCHES = (
-    Bench("drive", "build/benches/stage_drive.spice", drive, SWITCHES),
-    Bench("overlap", "build/benches/stage_overlap.spice", overlap, SWITCHES),
+    Bench("drive", "build/benches/stage_drive.spice", drive, stage.SWITCH_NETLISTS),
+    Bench("overlap", "build/benches/stage_overlap.spice", overlap, stage.SWITCH_NETLISTS),
 )
 
 # the interface must be sampled at the crossings, the stage only where a row holds a window

@@ -12,7 +12,6 @@ from . import spice, stage
 
 DECKS   = (("from_rest", "build/benches/stage_drive_from_rest.spice"),
            ("preloaded", "build/benches/stage_drive.spice"))
-CELLS   = ("build/spice/switch_n.spice", "build/spice/switch_p.spice")
 CORNERS = ("tt", "ss_hot", "ff_cold")
 FIGURES = ("efficiency_pct", "load_power_mw")
 
@@ -47,14 +46,6 @@ def compare(from_rest, preloaded):
             for name in FIGURES]
 
 
-def chosen_corners(path, names):
-    corners = spice.read_corners(path)
-    missing = [name for name in names if name not in corners]
-    if missing:
-        raise spice.SpiceError(f"{path} has no corner {', '.join(missing)}")
-    return [corners[name] for name in names]
-
-
 # ---------------------------------------------------------------- runs
 
 def jobs_of(folder, corners):
@@ -65,7 +56,7 @@ def jobs_of(folder, corners):
 
 def run_job(job):
     corner, kind, deck, folder = job
-    result = spice.run(deck, folder, corner, cells=CELLS, options="klu")
+    result = spice.run(deck, folder, corner, cells=stage.SWITCH_NETLISTS, options="klu")
     return corner.name, kind, stage.bench_figures("drive", folder), result.cpu_s
 
 
@@ -103,7 +94,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args(argv)
     try:
-        corners = chosen_corners(arguments.limits, arguments.corners)
+        corners = spice.chosen_corners(arguments.limits, arguments.corners)
         with ProcessPoolExecutor(arguments.jobs) as pool:
             results = list(pool.map(run_job, jobs_of(arguments.folder, corners)))
         lines = report_lines(corners, results)

@@ -50,6 +50,15 @@ def read_corners(path):
     return corners
 
 
+def chosen_corners(path, names):
+    """The named corners of a limits file, in the given order; a name the file lacks fails."""
+    corners = read_corners(path)
+    missing = [name for name in names if name not in corners]
+    if missing:
+        raise SpiceError(f"{path} has no corner {', '.join(missing)}")
+    return [corners[name] for name in names]
+
+
 def header(corner, seed=None, options=""):
     """Models, options, temperature and the corner's parameters. A seed draws one mismatch sample."""
     pdk = os.environ.get("PDK_ROOT")

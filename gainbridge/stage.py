@@ -69,6 +69,9 @@ EDGE_LEAD = 0.25
 
 GATES  = ("gpa", "gna", "gpb", "gnb")
 LEGS   = {"A": ("gpa", "gna"), "B": ("gpb", "gnb")}
+# The bridge netlist places the switch cells by name; every stage deck is run with their netlists.
+SWITCH_NETLISTS = ("build/spice/switch_n.spice", "build/spice/switch_p.spice")
+
 SWITCHES = (("high side A", "gpa", "outa", "high"), ("low side A", "gna", "outa", "low"),
             ("high side B", "gpb", "outb", "high"), ("low side B", "gnb", "outb", "low"))
 
@@ -245,6 +248,25 @@ def edge_time(time, values, vdd, direction, start, stop, name, figures):
     return bound
 
 
+def load_energies(table, params, start, stop):
+    """Load energy over [start, stop], in its two last periods, and the energy stored in the load at stop less
+    that at start."""
+    time, period = table["time"], params["period"]
+    load_power = params["rs_load"] * table["i(ls)"] ** 2
+    e_load = integral(time, load_power, start, stop)
+    e_prev = integral(time, load_power, stop - 2 * period, stop - period)
+    e_last = integral(time, load_power, stop - period, stop)
+
+    def stored(values, capacity):
+        return 0.5 * capacity * (waveform.value_at(time, values, stop) ** 2
+                                 - waveform.value_at(time, values, start) ** 2)
+
+    e_stored = (stored(table["i(ls)"], params["ls_load"])
+                + stored(table["v(s2)"] - table["v(x)"], params["cs_load"])
+                + stored(table["v(outa)"] - table["v(outb)"], params["c0_load"]))
+    return e_load, e_prev, e_last, e_stored
+
+
 def drive_figures(table, pre, params):
     """Efficiency, power, gate edges and turn-on V_DS of the drive bench."""
     period, on_time = params["period"], params["on_time"]
@@ -257,7 +279,6 @@ def drive_figures(table, pre, params):
     t_start = (params["first_period"] - 1) * period
     t_stop = params["last_period"] * period
     t_last = t_stop - period
-    t_prev = t_last - period
     if t_start < time[0] or time[-1] < t_stop:
         raise SpiceError(f"the drive run covers {time[0]:g} s to {time[-1]:g} s, short of its window "
                          f"{t_start:g} s to {t_stop:g} s")
@@ -267,21 +288,9 @@ def drive_figures(table, pre, params):
     # energies over the window
     vdd_power = table["v(vdd)"] * -table["i(vvdd)"]
     vlogic_power = table["v(vlogic)"] * -table["i(vvlogic)"]
-    load_power = params["rs_load"] * table["i(ls)"] ** 2
     e_vlogic = integral(time, vlogic_power, t_start, t_stop)
     e_supply = integral(time, vdd_power, t_start, t_stop) + e_vlogic
-    e_load = integral(time, load_power, t_start, t_stop)
-    e_prev = integral(time, load_power, t_prev, t_last)
-    e_last = integral(time, load_power, t_last, t_stop)
-
-    # stored energy at the window's ends
-    def stored(values, capacity):
-        return 0.5 * capacity * (waveform.value_at(time, values, t_stop) ** 2
-                                 - waveform.value_at(time, values, t_start) ** 2)
-
-    e_stored = (stored(table["i(ls)"], params["ls_load"])
-                + stored(table["v(s2)"] - table["v(x)"], params["cs_load"])
-                + stored(table["v(outa)"] - table["v(outb)"], params["c0_load"]))
+    e_load, e_prev, e_last, e_stored = load_energies(table, params, t_start, t_stop)
 
     # efficiency and power, withheld until the load energy has settled
     length = t_stop - t_start

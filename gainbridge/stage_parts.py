@@ -15,7 +15,7 @@ from .sizing.inputs import UNITS
 from .sizing.point import PointError, point
 
 DECK   = "benches/stage/drive_parts.sp"
-CELLS  = ("build/spice/bridge.spice", "build/spice/switch_n.spice", "build/spice/switch_p.spice")
+CELLS  = ("build/spice/bridge.spice", *stage.SWITCH_NETLISTS)
 LIMITS = "signoff/bridge.limits.toml"
 LOAD   = "A"
 TABLE  = "drive_parts.data"
@@ -92,24 +92,13 @@ def energies(table, params):
                                    f"so the sign of {current} is wrong")
 
     # load energy, settled as the drive bench requires
-    load_power = params["rs_load"] * table["i(ls)"] ** 2
-    load = stage.integral(time, load_power, start, stop)
-    last_energy = stage.integral(time, load_power, stop - period, stop)
-    previous = stage.integral(time, load_power, stop - 2 * period, stop - period)
+    load, previous, last_energy, change = stage.load_energies(table, params, start, stop)
     if not last_energy > 0:
         raise spice.SpiceError("the load takes no energy in the window's last period")
     settle = 100 * abs(last_energy - previous) / last_energy
     if settle > stage.SETTLED_PCT:
         raise spice.SpiceError(f"the load energy of the last two periods differs by {settle:.3g} %, "
                                f"over {stage.SETTLED_PCT:g} %")
-
-    def stored(values, capacity):
-        return 0.5 * capacity * (waveform.value_at(time, values, stop) ** 2
-                                 - waveform.value_at(time, values, start) ** 2)
-
-    change = (stored(table["i(ls)"], params["ls_load"])
-              + stored(table["v(s2)"] - table["v(x)"], params["cs_load"])
-              + stored(table["v(outa)"] - table["v(outb)"], params["c0_load"]))
     if not sum(supplies.values()) - change > 0:
         raise spice.SpiceError(f"the supplies less the stored energy give {sum(supplies.values()) - change:.4g} J")
     return Energies(supplies, load, change, stop - start, int(last - first + 1))
@@ -252,10 +241,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     results = []
     try:
-        corners = spice.read_corners(arguments.limits)
-        unknown = [name for name in arguments.corner if name not in corners]
-        if unknown:
-            raise spice.SpiceError(f"{arguments.limits} has no corner {', '.join(unknown)}")
+        corners = {corner.name: corner for corner in spice.chosen_corners(arguments.limits, arguments.corner)}
         for name in arguments.corner:
             folder = arguments.folder / name
             if not arguments.no_run:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gainbridge import crossings, spice
+from gainbridge import crossings, spice, stage
 from gainbridge.interface import Figures
 from gainbridge.stage import Figures as StageFigures
 
@@ -103,7 +103,7 @@ def test_a_cell_whose_rows_are_all_on_benches_not_run_fails():
 def test_stage_runs_carry_the_switch_cells_and_no_samples(tmp_path):
     jobs = crossings.jobs_of(tmp_path, set(), crossings.STAGE_BENCHES)
     assert len(jobs) == 2 * len(crossings.CASES)
-    assert all(job[1].cells == crossings.SWITCHES and job[3] is None for job in jobs)
+    assert all(job[1].cells == stage.SWITCH_NETLISTS and job[3] is None for job in jobs)
     assert len({job[2] for job in jobs}) == len(jobs)
 
 

@@ -55,18 +55,18 @@ def test_the_notes_of_a_withheld_figure_are_given():
 # ---------------------------------------------------------------- corners and runs
 
 def test_the_three_corners_come_from_the_limits():
-    corners = from_rest.chosen_corners("signoff/bridge.limits.toml", from_rest.CORNERS)
+    corners = spice.chosen_corners("signoff/bridge.limits.toml", from_rest.CORNERS)
     assert [(corner.name, corner.process) for corner in corners] == [("tt", "tt"), ("ss_hot", "ss"),
                                                                       ("ff_cold", "ff")]
 
 
 def test_a_corner_the_limits_lack_fails():
     with pytest.raises(spice.SpiceError, match="no corner sf_hot"):
-        from_rest.chosen_corners("signoff/bridge.limits.toml", ["tt", "sf_hot"])
+        spice.chosen_corners("signoff/bridge.limits.toml", ["tt", "sf_hot"])
 
 
 def test_both_decks_at_each_corner_in_their_own_folders(tmp_path):
-    corners = from_rest.chosen_corners("signoff/bridge.limits.toml", from_rest.CORNERS)
+    corners = spice.chosen_corners("signoff/bridge.limits.toml", from_rest.CORNERS)
     jobs = from_rest.jobs_of(tmp_path, corners)
     assert {(job[0].name, job[1]) for job in jobs} == {(corner, kind) for corner in from_rest.CORNERS
                                                        for kind, _ in from_rest.DECKS}
@@ -75,7 +75,7 @@ def test_both_decks_at_each_corner_in_their_own_folders(tmp_path):
 
 
 def test_the_report_reads_each_corner(tmp_path):
-    corners = from_rest.chosen_corners("signoff/bridge.limits.toml", ["tt"])
+    corners = spice.chosen_corners("signoff/bridge.limits.toml", ["tt"])
     results = [("tt", "from_rest", drive(97.6, 318.9), 180.0), ("tt", "preloaded", drive(97.5, 316.6), 20.0)]
     lines = from_rest.report_lines(corners, results)
     assert lines[1].split() == ["tt", "efficiency_pct", "97.6000", "97.5000", "+0.1000", "+0.103%"]
@@ -83,6 +83,6 @@ def test_the_report_reads_each_corner(tmp_path):
 
 
 def test_a_run_missing_from_the_results_fails():
-    corners = from_rest.chosen_corners("signoff/bridge.limits.toml", ["tt"])
+    corners = spice.chosen_corners("signoff/bridge.limits.toml", ["tt"])
     with pytest.raises(spice.SpiceError, match="no preloaded run at tt"):
         from_rest.report_lines(corners, [("tt", "from_rest", drive(97.6, 318.9), 180.0)])

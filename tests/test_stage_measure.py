@@ -55,6 +55,13 @@ def edges_ns(changed=None):
     return [value for name in EDGES_NS for value in edges[name]]
 
 
+def main_fails(bench, folder, capsys, words=""):
+    """The command exits 2, prints no figure and says words on stderr."""
+    assert stage.main([bench, "--folder", str(folder)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == "" and words in captured.err
+
+
 @pytest.fixture(scope="module")
 def drive_folder(tmp_path_factory):
     return run("drive.sp", tmp_path_factory.mktemp("drive"))
@@ -126,9 +133,7 @@ def test_run_short_of_its_window_fails(tmp_path, capsys):
     folder = run("drive.sp", tmp_path, stop="3.9u")
     with pytest.raises(spice.SpiceError, match="short of its window"):
         stage.bench_figures("drive", folder)
-    assert stage.main(["drive", "--folder", str(folder)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "error:" in captured.err
+    main_fails("drive", folder, capsys, "error:")
 
 
 # ---------------------------------------------------------------- drive: gate edges
@@ -185,8 +190,7 @@ def test_signal_without_an_edge_fails(drive_folder, tmp_path, capsys):
     (tmp_path / stage.DRIVE_PRE_TABLE).write_text("\n".join(flat) + "\n")
     with pytest.raises(spice.SpiceError, match="en_h has no rise"):
         stage.bench_figures("drive", tmp_path)
-    assert stage.main(["drive", "--folder", str(tmp_path)]) == 2
-    assert capsys.readouterr().out == ""
+    main_fails("drive", tmp_path, capsys)
 
 
 # ---------------------------------------------------------------- drive: turn-on V_DS
@@ -283,8 +287,7 @@ def test_marker_code_missing_fails(overlap_folder, tmp_path, capsys):
     (tmp_path / stage.OVERLAP_TABLE).write_text("\n".join(moved) + "\n")
     with pytest.raises(spice.SpiceError, match="holds 5 in 0 stretches"):
         stage.bench_figures("overlap", tmp_path)
-    assert stage.main(["overlap", "--folder", str(tmp_path)]) == 2
-    assert capsys.readouterr().out == ""
+    main_fails("overlap", tmp_path, capsys)
 
 
 # ---------------------------------------------------------------- standby
@@ -300,9 +303,7 @@ def test_standby_ending_before_10_us_fails(tmp_path, capsys):
     folder = run("standby.sp", tmp_path, stop="9u")
     with pytest.raises(spice.SpiceError, match="before 1e-05 s"):
         stage.bench_figures("standby", folder)
-    assert stage.main(["standby", "--folder", str(folder)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "error:" in captured.err
+    main_fails("standby", folder, capsys, "error:")
 
 
 # ---------------------------------------------------------------- sequencing
@@ -341,9 +342,7 @@ def test_en_never_low_fails(tmp_path, capsys):
 def test_sequencing_table_missing_fails(sequence_folder, tmp_path, capsys):
     for name in stage.SEQUENCE_TABLES[:-1]:
         shutil.copy(sequence_folder / f"{name}.data", tmp_path)
-    assert stage.main(["sequencing", "--folder", str(tmp_path)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "seq_vdd_run.data is missing" in captured.err
+    main_fails("sequencing", tmp_path, capsys, "seq_vdd_run.data is missing")
 
 
 # ---------------------------------------------------------------- end of burst
@@ -363,9 +362,7 @@ def test_excursion_takes_the_larger_side(tmp_path, above, below, excursion):
 
 def test_end_of_burst_short_run_fails(tmp_path, capsys):
     folder = run("end_of_burst.sp", tmp_path, stop="2u")
-    assert stage.main(["end_of_burst", "--folder", str(folder)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "short of a period" in captured.err
+    main_fails("end_of_burst", folder, capsys, "short of a period")
 
 
 # ---------------------------------------------------------------- missing and garbled input
@@ -414,16 +411,12 @@ def test_missing_end_of_burst_parameter_fails(burst_folder, tmp_path, capsys):
     text = (burst_folder / stage.BURST_PARAMS).read_text()
     (tmp_path / stage.BURST_PARAMS).write_text("".join(line + "\n" for line in text.splitlines()
                                                         if not line.startswith("en_fall")))
-    assert stage.main(["end_of_burst", "--folder", str(tmp_path)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "has no en_fall" in captured.err
+    main_fails("end_of_burst", tmp_path, capsys, "has no en_fall")
 
 
 @pytest.mark.parametrize("bench", ["drive", "overlap", "standby", "sequencing", "end_of_burst"])
 def test_empty_folder_fails(tmp_path, capsys, bench):
-    assert stage.main([bench, "--folder", str(tmp_path)]) == 2
-    captured = capsys.readouterr()
-    assert captured.out == "" and "is missing" in captured.err
+    main_fails(bench, tmp_path, capsys, "is missing")
 
 
 # ---------------------------------------------------------------- command line
