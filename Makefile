@@ -44,7 +44,7 @@ INTERFACE := input_stage level_shifter vlogic_detector interface
 CONTROL   := gating delay_cell interlock driver_p driver_n bridge
 DRAWN     := $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc
 BENCHES   := interface_ramp interface_shifter
-STAGE_BENCHES := drive drive_b overlap standby sequencing end_of_burst
+STAGE_BENCHES := drive drive_b overlap standby sequencing end_of_burst drive_from_rest
 POINTS        := build/benches/point_a.inc build/benches/point_b.inc
 NETLISTED := $(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice) \
              $(STAGE_BENCHES:%=build/benches/stage_%.spice)
@@ -266,10 +266,8 @@ crossings-stage: schematics $(SPICE) | $(VENV)/ready
 
 # The drive bench started from rest and read over periods 53 to 60, against
 # the preloaded window at tt, ss_hot and ff_cold. Its netlist is built with
-# the other schematics, but signoff holds no bench of it.
+# the other stage benches, but signoff holds no bench of it.
 .PHONY: from-rest
-
-schematics: build/benches/stage_drive_from_rest.spice
 
 from-rest: schematics $(SPICE) | $(VENV)/ready
 	$(PY) -m gainbridge.from_rest --jobs $(JOBS) --folder build/from_rest
