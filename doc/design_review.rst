@@ -432,10 +432,11 @@ is marked covered only where its test or run has been done in full.
        gates' turn-off delay measured at its corner (3.2 ns to 5.9 ns). With
        the turn-on delay (9.9 ns to 26 ns), which carries the interlock's
        dead time, the preloaded window read the load power 2.7% to 5.5% low
-       against a start from rest while its settle test passed. With the
-       turn-off delay ``make from-rest`` gives the efficiency within
-       0.009 points and the load power within 0.9% of periods 53 to 60 from
-       rest at the three corners (stage datasheet, section 8).
+       against a start from rest while its settle test passed (``make
+       from-rest`` at commit e1eb066). With the turn-off delay ``make
+       from-rest`` at commit 0ad0fc2 gives the efficiency within 0.009
+       points and the load power within 0.9% of periods 53 to 60 from rest
+       at the three corners (stage datasheet, section 8).
    * - S6
      - At the gate label the driver's output stage sits in parallel with the
        switch, so an impedance reading gives about 149 Ω with or without the

@@ -178,8 +178,9 @@ The drivers taper by about four per stage. The last stage of each driver
 holds the switch off with its wider device (the pfet of driver_p, the nfet of
 driver_n), because the outputs slew by about 5 V in a few ns and the switch's
 gate-drain capacitance would otherwise lift the off gate out of its band.
-With weaker hold-off devices the overlap bench showed the off gate leaving
-its band for up to 0.8 ns while the other switch turned on.
+A trial netlist with weaker hold-off devices (the nfet of driver_n at 24 um),
+which is not in the repository, showed the off gate leaving its band for up
+to 0.8 ns in the overlap bench while the other switch turned on.
 
 4 Benches and rows
 ==================
@@ -248,7 +249,8 @@ delay, because the interlock adds its dead time to every turn-on while the
 current's phase is set by the turn-offs. With the turn-on delay (15.2 ns at
 tt) the current at the preload instant was 9 mA, the tank settled with its
 7.8 us time constant, and periods 5 to 8 read the load power 2.7% to 5.5%
-below a start from rest while the settle test passed (section 8). The drive
+below a start from rest while the settle test passed (``make from-rest`` at
+commit e1eb066). The drive
 bench reads gate edges and turn-on instants over one period that starts a
 quarter period before the window's last, because the gates switch near
 whole periods.
@@ -510,7 +512,8 @@ With the first delay cell (section 3.2) the row missed at ff_cold: both
 delay cells of a leg put out a high command as VDD passed 1 V, and both
 gates of each leg sat 0.2 V to 0.8 V from their off rails for 114 ns in the
 EN-low ramp and 55 ns with the phases running, while VDD delivered at most
-0.36 mA. The present cell starts low, and every ramp reads 0 ns.
+0.36 mA (``signoff run`` in ``make`` and the ``.ci/run`` of commit e1eb066).
+The present cell starts low, and every ramp reads 0 ns.
 
 5.5 End of burst
 ----------------
@@ -527,7 +530,8 @@ dead time, against the row's 0.7 V. No leg has both gates out of their bands.
 
 The three faults of the stage's schematic are patches in tests/faults,
 applied to a copy by signoff's faults check, which runs the row named below
-on the schematic item at the three corners.
+on the schematic item at the three corners. The results are from the run of
+section 5.
 
 .. list-table::
    :header-rows: 1
@@ -561,14 +565,16 @@ to catch it.
 
 The efficiency was computed a second time from the stage with its supply
 split into four groups (switches, drivers, gating with interlocks, and the
-interface) and VLOGIC, in ``make stage-parts``. The groups' energies sum to
+interface) and VLOGIC, in ``make stage-parts`` at commit 0ad0fc2. The
+groups' energies sum to
 the drive bench's efficiency within 0.002 points at each corner, and the
 switches lose 6.8 mW (tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run
 gives the drivers' share against the sizing model (sizing report, section
 2.1).
 
 The dead time of case 1, leg A at tt was read from the listed samples of the
-overlap table by linear interpolation. GPA reaches 4.5 V at 204.102 ns and
+overlap table of the first delay cell's run (commit 55e345a) by linear
+interpolation. GPA reaches 4.5 V at 204.102 ns and
 GNA reaches 0.5 V at 216.545 ns, 12.443 ns apart, which is the bench's
 12.4434 ns (tests/test_dead_time_reading.py).
 
