@@ -44,7 +44,7 @@ INTERFACE := input_stage level_shifter vlogic_detector interface
 CONTROL   := gating delay_cell interlock driver_p driver_n bridge
 DRAWN     := $(wildcard cells/*/*.sch cells/*/*.sym) xschemrc
 BENCHES   := interface_ramp interface_shifter
-STAGE_BENCHES := drive drive_b overlap standby sequencing end_of_burst drive_from_rest
+STAGE_BENCHES := drive drive_b overlap standby sequencing end_of_burst brownout drive_from_rest
 POINTS        := build/benches/point_a.inc build/benches/point_b.inc
 NETLISTED := $(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice) $(BENCHES:%=build/benches/%.spice) \
              $(STAGE_BENCHES:%=build/benches/stage_%.spice)
@@ -271,6 +271,28 @@ crossings-stage: schematics $(SPICE) | $(VENV)/ready
 
 from-rest: schematics $(SPICE) | $(VENV)/ready
 	$(PY) -m gainbridge.from_rest --jobs $(JOBS) --folder build/from_rest
+
+# The end-of-burst bench with EN's first phase moved, at the three corners:
+# the mirror half of the period (0.5) and the sixteenths between the CI
+# bench's eighths (0.0625, 0.5625). Each run's figures are kept by corner. A
+# run that fails is kept with its log and the target goes on.
+.PHONY: burst-phases
+
+BURST_PHASES := build/burst_phases
+
+burst-phases: schematics $(SPICE) | $(VENV)/ready
+	rm -rf $(BURST_PHASES) && mkdir -p $(BURST_PHASES)
+	for first in 0.5 0.0625 0.5625; do \
+	    $(SIGNOFF) sim signoff/bridge.toml end_of_burst --schematic --at first_phase=$$first \
+	        > $(BURST_PHASES)/first_$$first.txt 2>&1; \
+	    echo "first_phase $$first: exit $$?" >> $(BURST_PHASES)/status.txt; \
+	    for corner in tt ss_hot ff_cold; do \
+	        mkdir -p $(BURST_PHASES)/$$first/$$corner; \
+	        cp build/signoff/bridge.sim.end_of_burst/spec/end_of_burst/$${corner}_first_phase_$$first/*.log \
+	            $(BURST_PHASES)/$$first/$$corner/ || true; \
+	    done; \
+	done
+	cat $(BURST_PHASES)/status.txt
 
 # ---------------------------------------------------------------- stage supply groups (not run by CI)
 

@@ -8,7 +8,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice, stage
+import numpy as np
+
+from . import spice, stage, waveform
 
 DECKS   = (("from_rest", "build/benches/stage_drive_from_rest.spice"),
            ("preloaded", "build/benches/stage_drive.spice"))
@@ -54,16 +56,27 @@ def jobs_of(folder, corners):
             for kind, deck in DECKS for corner in corners]
 
 
+def first_peak_ma(folder):
+    """Peak VDD current of the run's first period, which holds the first commutation of a burst."""
+    folder = Path(folder)
+    table = waveform.read_table(folder / stage.DRIVE_TABLE, stage.DRIVE_COLUMNS)
+    period = stage.read_params(folder / stage.DRIVE_PARAMS, stage.DRIVE_NAMES)["period"]
+    first = table["time"] <= period
+    if table["time"][-1] < period:
+        raise spice.SpiceError(f"the run in {folder} ends at {table['time'][-1]:g} s, inside its first period")
+    return 1000 * float(np.max(-table["i(vvdd)"][first]))
+
+
 def run_job(job):
     corner, kind, deck, folder = job
     result = spice.run(deck, folder, corner, cells=stage.SWITCH_NETLISTS, options="klu")
-    return corner.name, kind, stage.bench_figures("drive", folder), result.cpu_s
+    return corner.name, kind, stage.bench_figures("drive", folder), result.cpu_s, first_peak_ma(folder)
 
 
 # ---------------------------------------------------------------- report
 
 def report_lines(corners, results):
-    figures = {(name, kind): found for name, kind, found, _ in results}
+    figures = {(name, kind): found for name, kind, found, *_ in results}
     lines = [f"{'corner':8s} {'figure':16s} {'from rest':>10s} {'preloaded':>10s} {'difference':>11s} {'relative':>9s}"]
     for corner in corners:
         missing = [kind for kind, _ in DECKS if (corner.name, kind) not in figures]
@@ -73,12 +86,13 @@ def report_lines(corners, results):
             lines.append(f"{corner.name:8s} {row.figure:16s} {row.from_rest:10.4f} {row.preloaded:10.4f} "
                          f"{row.difference:+11.4f} {row.relative_pct:+8.3f}%")
 
-    # settling and run time, then the notes other than the per-gate ones
+    # settling, first-period peak and run time, then the notes other than the per-gate ones
     lines.append("")
-    for name, kind, found, cpu_s in results:
+    for name, kind, found, cpu_s, first_peak in results:
         settle = found.get("settle_pct")
         settled = f"{settle[0]:.3g} %" if settle else "not printed"
-        lines.append(f"{name:8s} {kind:10s} settle {settled}, {cpu_s:.0f} CPU-s")
+        lines.append(f"{name:8s} {kind:10s} settle {settled}, first-period peak VDD current {first_peak:.4g} mA, "
+                     f"{cpu_s:.0f} CPU-s")
         lines += [f"note: {name} {kind}: {text}" for text in found.notes
                   if not text.startswith(("gate_edge", "turn_on_vds"))]
     return lines

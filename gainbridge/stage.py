@@ -6,6 +6,7 @@ import argparse
 import re
 import sys
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -42,11 +43,24 @@ SEQUENCE_COLUMNS = ("v(vdd)", "v(vlogic)", "v(en)", "i(vvdd)", "v(outa)", "v(out
 SEQUENCE_HELD    = ("seq_vlogic",)
 SEQUENCE_RAMPS   = ("seq_vdd_slow", "seq_vdd_fast")
 
-BURST_TABLE   = "end_of_burst.data"
+BURST_RUNS    = 4
+BURST_TABLES  = tuple(f"end_of_burst_{run}.data" for run in range(1, BURST_RUNS + 1))
 BURST_PARAMS  = "end_of_burst_params.txt"
 BURST_COLUMNS = ("v(vdd)", "v(en)", "i(ls)", "v(outa)", "v(outb)", "v(xdut.gpa)", "v(xdut.gna)", "v(xdut.gpb)",
                  "v(xdut.gnb)")
-BURST_NAMES   = ("en_fall", "period")
+BURST_NAMES   = ("period", *[f"{name}_{run}" for run in range(1, BURST_RUNS + 1) for name in ("en_fall", "phase")])
+
+# Both low sides are on within 0.45 of a period after EN falls at any phase, so each run must cover half a period.
+BURST_AFTER   = 0.5
+
+BROWNOUT_RUNS    = ("above", "below", "deep", "restart")
+BROWNOUT_TRIPS   = ("below", "deep")
+BROWNOUT_COLUMNS = ("v(vdd)", "v(vlogic)", "v(en)", "i(vvdd)", "i(ls)", "v(outa)", "v(outb)", "v(xdut.gpa)",
+                    "v(xdut.gna)", "v(xdut.gpb)", "v(xdut.gnb)", "v(xdut.vlogic_ok)")
+BROWNOUT_PARAMS  = "brownout_params.txt"
+BROWNOUT_NAMES   = ("return", "release")
+UNEXPECTED_TRIPS = {"above": "the dip above the return tripped the detector",
+                    "restart": "the detector tripped in the restart run, in which VLOGIC is held"}
 
 # off bands as fractions of VDD
 HIGH_OFF = 0.9
@@ -460,26 +474,109 @@ def sequencing_figures(tables):
 
 # ---------------------------------------------------------------- end of burst bench
 
-def burst_figures(table, params):
-    """Rail excursion, tank current and both-on stretch once EN starts to fall."""
+def excursion(table, start):
+    """Largest rise of OUTA, OUTB or a gate above the instantaneous VDD, or fall below VSS, from start on."""
     time = table["time"]
-    en_fall, period = params["en_fall"], params["period"]
+    after = time > start
+    vdd = np.concatenate(([waveform.value_at(time, table["v(vdd)"], start)], table["v(vdd)"][after]))
+    largest = -np.inf
+    for column in ("v(outa)", "v(outb)", *[f"v(xdut.{name})" for name in GATES]):
+        values = np.concatenate(([waveform.value_at(time, table[column], start)], table[column][after]))
+        largest = max(largest, float(np.max(values - vdd)), float(np.max(-values)))
+    return largest
+
+
+def phase_text(phase):
+    """EN's phase in a note, in eighths of a period where it is a whole number of them."""
+    side = "after" if phase >= 0 else "before"
+    eighths = abs(phase) * 8
+    if abs(eighths - round(eighths)) > 1e-6:
+        return f"{abs(phase):.4g} of a period {side} PHA rises"
+    share = Fraction(round(eighths), 8)
+    if share == 0:
+        return "as PHA rises"
+    if share.denominator == 1:
+        return f"{share} period{'s' if share > 1 else ''} {side} PHA rises"
+    return f"{share} of a period {side} PHA rises"
+
+
+def burst_figures(tables, params):
+    """Rail excursion, tank current and both-on stretch of each run once EN starts to fall."""
+    period = params["period"]
     if not period > 0:
         raise SpiceError(f"the end-of-burst period reads {period:g} s")
-    if not time[0] <= en_fall or time[-1] < en_fall + period:
-        raise SpiceError(f"the end-of-burst run covers {time[0]:g} s to {time[-1]:g} s, short of a period after "
-                         f"EN falls at {en_fall:g} s")
-    judged_at_all(table, "the end-of-burst bench")
-    after = time > en_fall
-    vdd = np.concatenate(([waveform.value_at(time, table["v(vdd)"], en_fall)], table["v(vdd)"][after]))
-    excursion = -np.inf
-    for column in ("v(outa)", "v(outb)", *[f"v(xdut.{name})" for name in GATES]):
-        values = np.concatenate(([waveform.value_at(time, table[column], en_fall)], table[column][after]))
-        excursion = max(excursion, float(np.max(values - vdd)), float(np.max(-values)))
     figures = Figures()
-    figures.add("excursion_v", excursion)
-    figures.add("tank_current_ma", 1000 * abs(waveform.value_at(time, table["i(ls)"], en_fall)))
-    figures.add("both_on_ns", 1e9 * both_on(table, en_fall, time[-1]))
+    for run in range(1, BURST_RUNS + 1):
+        table, en_fall = tables[run], params[f"en_fall_{run}"]
+        time = table["time"]
+        if not time[0] <= en_fall or time[-1] < en_fall + BURST_AFTER * period:
+            raise SpiceError(f"end-of-burst run {run} covers {time[0]:g} s to {time[-1]:g} s, short of "
+                             f"{BURST_AFTER:g} period after EN falls at {en_fall:g} s")
+        judged_at_all(table, f"end-of-burst run {run}")
+        figures.note(f"end-of-burst run {run}, EN falls {phase_text(params[f'phase_{run}'])}")
+        figures.add("excursion_v", excursion(table, en_fall))
+        figures.add("tank_current_ma", 1000 * abs(waveform.value_at(time, table["i(ls)"], en_fall)))
+        figures.add("both_on_ns", 1e9 * both_on(table, en_fall, time[-1]))
+    return figures
+
+
+# ---------------------------------------------------------------- brownout bench
+
+def detector_delays(table, returned, release, run):
+    """Trip and release delays of the VLOGIC detector in one run, or None when VLOGIC_OK never falls."""
+    time, vlogic, ok = table["time"], table["v(vlogic)"], table["v(xdut.vlogic_ok)"]
+    half = supply_of(table, f"brownout run {run}'s") / 2
+    ok_falls = waveform.crossings(time, ok, half, "fall")
+    if not ok_falls:
+        if run in BROWNOUT_TRIPS:
+            raise SpiceError(f"brownout run {run}: VLOGIC_OK never falls, so the run tests no trip")
+        return None
+
+    # A trip without VLOGIC crossing the return leaves no trip delay to judge, so it fails instead.
+    dips = waveform.crossings(time, vlogic, returned, "fall")
+    if not dips:
+        raise SpiceError(f"brownout run {run}: VLOGIC_OK falls at {ok_falls[0]:g} s, but VLOGIC never falls "
+                         f"through the return, {returned:g} V")
+    trips = [instant for instant in ok_falls if instant >= dips[0]]
+    if not trips:
+        raise SpiceError(f"brownout run {run}: VLOGIC_OK falls at {ok_falls[0]:g} s, before VLOGIC falls through "
+                         f"the return at {dips[0]:g} s, and not again")
+
+    ok_rises = [instant for instant in waveform.crossings(time, ok, half, "rise") if instant > trips[0]]
+    if not ok_rises:
+        raise SpiceError(f"brownout run {run}: VLOGIC_OK never rises again after its trip at {trips[0]:g} s")
+    recoveries = [instant for instant in waveform.crossings(time, vlogic, release, "rise") if instant > dips[0]]
+    if not recoveries:
+        raise SpiceError(f"brownout run {run}: VLOGIC never rises through the release, {release:g} V, after "
+                         f"its dip at {dips[0]:g} s")
+    return trips[0] - dips[0], ok_rises[0] - recoveries[0]
+
+
+def brownout_figures(tables, params):
+    """Detector thresholds and delays, both-on stretch, rail excursion and peak VDD current of each run."""
+    returned, release = params["return"], params["release"]
+    if returned >= release:
+        raise SpiceError(f"the detector's return, {returned:g} V, is not below its release, {release:g} V")
+    figures = Figures()
+    figures.add("return_v", returned)
+    figures.add("release_v", release)
+
+    for run in BROWNOUT_RUNS:
+        table = tables[run]
+        time = table["time"]
+        judged_at_all(table, f"brownout run {run}")
+        delays = detector_delays(table, returned, release, run)
+        peak, _ = peak_current(table)
+        figures.note(f"brownout run {run}, least VLOGIC {float(np.min(table['v(vlogic)'])):.4g} V")
+        figures.add("both_on_ns", 1e9 * both_on(table, time[0], time[-1]))
+        figures.add("excursion_v", excursion(table, time[0]))
+        figures.add("peak_vdd_current_ma", 1000 * peak)
+        if delays is None:
+            continue
+        if run in UNEXPECTED_TRIPS:
+            figures.note(UNEXPECTED_TRIPS[run])
+        figures.add("trip_delay_ns", 1e9 * delays[0])
+        figures.add("release_delay_ns", 1e9 * delays[1])
     return figures
 
 
@@ -498,14 +595,19 @@ def bench_figures(bench, folder):
     if bench == "sequencing":
         return sequencing_figures({name: waveform.read_table(folder / f"{name}.data", SEQUENCE_COLUMNS)
                                    for name in SEQUENCE_TABLES})
-    return burst_figures(waveform.read_table(folder / BURST_TABLE, BURST_COLUMNS),
-                         read_params(folder / BURST_PARAMS, BURST_NAMES))
+    if bench == "end_of_burst":
+        return burst_figures({run: waveform.read_table(folder / name, BURST_COLUMNS)
+                              for run, name in enumerate(BURST_TABLES, start=1)},
+                             read_params(folder / BURST_PARAMS, BURST_NAMES))
+    return brownout_figures({run: waveform.read_table(folder / f"brownout_{run}.data", BROWNOUT_COLUMNS)
+                             for run in BROWNOUT_RUNS},
+                            read_params(folder / BROWNOUT_PARAMS, BROWNOUT_NAMES))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m gainbridge.stage",
                                      description="Figures of the output stage benches from a run's tables.")
-    parser.add_argument("bench", choices=("drive", "overlap", "standby", "sequencing", "end_of_burst"))
+    parser.add_argument("bench", choices=("drive", "overlap", "standby", "sequencing", "end_of_burst", "brownout"))
     parser.add_argument("--folder", help="the run's folder (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     try:

@@ -30,6 +30,30 @@ SEQUENCES = {
     "seq_vdd_run":  {"plateau": 1.2, "high_amp": 1, "peak": "30m"},
 }
 
+# phase and figures of each end-of-burst run at the deck's defaults
+BURSTS = [
+    {"phase": "as PHA rises",                    "excursion": 0.7, "tank": 100.0, "both_on": 10.0},
+    {"phase": "1/8 of a period after PHA rises", "excursion": 0.5, "tank": 70.71, "both_on": 5.0},
+    {"phase": "1/4 of a period after PHA rises", "excursion": 0.4, "tank": 0.0,   "both_on": 0.0},
+    {"phase": "3/8 of a period after PHA rises", "excursion": 0.2, "tank": 70.71, "both_on": 3.0},
+]
+
+# brownout.sp holds the below run at its defaults
+BROWNOUTS = {
+    "above":   {"dip": 1.25, "ok_low": 5, "overlap_a": "10n", "overlap_b": "4n", "over": 0.3, "under": 0.2,
+                "peak_a": "100m", "peak_b": "150m"},
+    "below":   {},
+    "deep":    {"dip": 0.9, "trip_delay": "25n", "release_delay": "90n", "overlap_a": "-10n", "overlap_b": "-10n",
+                "over": 0.69, "under": 0.1, "peak_a": "50m", "peak_b": "80m"},
+    "restart": {"dip": 1.8, "ok_low": 5, "en_low": 0, "overlap_a": "30n", "overlap_b": "-10n", "over": 0.1,
+                "under": 0.71, "peak_a": "300m", "peak_b": "250m"},
+}
+BROWNOUT_BOTH_ON_NS = [10.0, 20.0, 0.0, 30.0]
+BROWNOUT_EXCURSION  = [0.3, 0.5, 0.69, 0.71]
+BROWNOUT_PEAK_MA    = [150.0, 200.0, 80.0, 300.0]
+TRIP_NS             = [40.0, 25.0]
+RELEASE_NS          = [60.0, 90.0]
+
 
 def run(deck, folder, **changes):
     return run_changed(CASES / deck, folder, None, **changes).folder
@@ -48,6 +72,28 @@ def sequence(folder, settings):
         result = run("sequencing.sp", folder / name, **settings.get(name, {}))
         shutil.copy(result / "seq.data", tables / f"{name}.data")
     return tables
+
+
+def brownout(folder, changes=None):
+    """Each brownout table from its own run of the one synthetic deck."""
+    tables = folder / "tables"
+    tables.mkdir()
+    for name in stage.BROWNOUT_RUNS:
+        (folder / name).mkdir()
+        result = run("brownout.sp", folder / name, **dict(BROWNOUTS[name], **(changes or {}).get(name, {})))
+        shutil.copy(result / "brownout.data", tables / f"brownout_{name}.data")
+    shutil.copy(result / stage.BROWNOUT_PARAMS, tables)
+    return tables
+
+
+def copy_folder(source, target, name=None, change=None):
+    """Every file of a run's folder, less the named one, or with change applied to it."""
+    for path in source.iterdir():
+        if path.name != name:
+            shutil.copy(path, target / path.name)
+        elif change is not None:
+            (target / path.name).write_text(change(path.read_text()))
+    return target
 
 
 def edges_ns(changed=None):
@@ -80,6 +126,11 @@ def sequence_folder(tmp_path_factory):
 @pytest.fixture(scope="module")
 def burst_folder(tmp_path_factory):
     return run("end_of_burst.sp", tmp_path_factory.mktemp("end_of_burst"))
+
+
+@pytest.fixture(scope="module")
+def brownout_folder(tmp_path_factory):
+    return brownout(tmp_path_factory.mktemp("brownout"))
 
 
 # ---------------------------------------------------------------- drive: energies
@@ -349,20 +400,163 @@ def test_sequencing_table_missing_fails(sequence_folder, tmp_path, capsys):
 
 def test_end_of_burst_hand_values(burst_folder):
     found = stage.bench_figures("end_of_burst", burst_folder)
-    assert found.get("excursion_v") == pytest.approx([0.7], rel=REL)
-    assert found.get("tank_current_ma") == pytest.approx([100.0], rel=REL)
-    assert found.get("both_on_ns") == pytest.approx([10.0], rel=REL)
+    assert found.get("excursion_v") == pytest.approx([run["excursion"] for run in BURSTS], rel=REL)
+    assert found.get("tank_current_ma") == pytest.approx([run["tank"] for run in BURSTS], rel=REL, abs=0.01)
+    assert found.get("both_on_ns") == pytest.approx([run["both_on"] for run in BURSTS], rel=REL, abs=0.01)
 
 
-@pytest.mark.parametrize("above, below, excursion", [(0.6, 0.7, 0.7), (0.7, 0.6, 0.7), (0.3, 0.2, 0.3)])
+def test_end_of_burst_runs_in_order(burst_folder):
+    lines = [line.split(" = ")[0] for line in stage.bench_figures("end_of_burst", burst_folder).lines()]
+    expected = []
+    for number, burst in enumerate(BURSTS, start=1):
+        expected += [f"note: end-of-burst run {number}, EN falls {burst['phase']}", "excursion_v", "tank_current_ma",
+                     "both_on_ns"]
+    assert lines == expected
+
+
+@pytest.mark.parametrize("phase, text", [
+    (0, "as PHA rises"), (0.125, "1/8 of a period after PHA rises"), (0.25, "1/4 of a period after PHA rises"),
+    (0.375, "3/8 of a period after PHA rises"), (0.875, "7/8 of a period after PHA rises"),
+    (1.0, "1 period after PHA rises"), (1.25, "5/4 of a period after PHA rises"),
+    (0.1, "0.1 of a period after PHA rises"), (0.0625, "0.0625 of a period after PHA rises"),
+    (-0.125, "1/8 of a period before PHA rises"),
+])
+def test_phase_in_eighths_or_decimal(phase, text):
+    assert stage.phase_text(phase) == text
+
+
+# The row allows 0.7 V; run 1 sits either side of it, with the larger excursion on either side of the rails.
+@pytest.mark.parametrize("above, below, excursion", [
+    (0.69, 0.1, 0.69), (0.71, 0.1, 0.71), (0.1, 0.69, 0.69), (0.1, 0.71, 0.71), (0.6, 0.7, 0.7), (0.7, 0.6, 0.7),
+])
 def test_excursion_takes_the_larger_side(tmp_path, above, below, excursion):
-    found = figures("end_of_burst", "end_of_burst.sp", tmp_path, above=above, below=below)
-    assert found.get("excursion_v") == pytest.approx([excursion], rel=REL)
+    found = figures("end_of_burst", "end_of_burst.sp", tmp_path, above_1=above, below_1=below)
+    expected = [excursion] + [run["excursion"] for run in BURSTS[1:]]
+    assert found.get("excursion_v") == pytest.approx(expected, rel=REL)
 
 
+# A negative overlap leaves a gap between the gates of leg B. The 30 ns both-on stretch of leg A before EN falls
+# never counts.
+@pytest.mark.parametrize("overlap, both_on", [("-5n", 0.0), ("-0.5n", 0.0), ("0.5n", 0.5), ("3n", 3.0)])
+def test_end_of_burst_both_on_either_side_of_zero(tmp_path, overlap, both_on):
+    found = figures("end_of_burst", "end_of_burst.sp", tmp_path, overlap_1=overlap)
+    expected = [both_on] + [run["both_on"] for run in BURSTS[1:]]
+    assert found.get("both_on_ns") == pytest.approx(expected, rel=REL, abs=1e-6)
+
+
+# Run 4 falls at 1.625 us, so a run to 2.1 us falls short of half a period after it, while run 3 at 1.5 us
+# does not.
 def test_end_of_burst_short_run_fails(tmp_path, capsys):
-    folder = run("end_of_burst.sp", tmp_path, stop="2u")
-    main_fails("end_of_burst", folder, capsys, "short of a period")
+    folder = run("end_of_burst.sp", tmp_path, stop="2.1u")
+    with pytest.raises(spice.SpiceError, match="run 4 covers .* short of 0.5 period"):
+        stage.bench_figures("end_of_burst", folder)
+    main_fails("end_of_burst", folder, capsys, "short of 0.5 period")
+
+
+def test_end_of_burst_phase_printed_as_a_decimal(tmp_path):
+    found = figures("end_of_burst", "end_of_burst.sp", tmp_path, phase_2=0.1)
+    assert found.notes[1] == "end-of-burst run 2, EN falls 0.1 of a period after PHA rises"
+
+
+# ---------------------------------------------------------------- brownout
+
+def test_brownout_hand_values(brownout_folder):
+    found = stage.bench_figures("brownout", brownout_folder)
+    assert found.get("return_v") == pytest.approx([1.2], rel=REL)
+    assert found.get("release_v") == pytest.approx([1.4], rel=REL)
+    assert found.get("both_on_ns") == pytest.approx(BROWNOUT_BOTH_ON_NS, rel=REL, abs=1e-6)
+    assert found.get("excursion_v") == pytest.approx(BROWNOUT_EXCURSION, rel=REL)
+    assert found.get("peak_vdd_current_ma") == pytest.approx(BROWNOUT_PEAK_MA, rel=REL)
+    assert found.get("trip_delay_ns") == pytest.approx(TRIP_NS, rel=REL)
+    assert found.get("release_delay_ns") == pytest.approx(RELEASE_NS, rel=REL)
+
+
+def test_brownout_runs_in_order(brownout_folder):
+    lines = [line.split(" = ")[0] for line in stage.bench_figures("brownout", brownout_folder).lines()]
+    run_figures = ["both_on_ns", "excursion_v", "peak_vdd_current_ma"]
+    delays = ["trip_delay_ns", "release_delay_ns"]
+    assert lines == (["return_v", "release_v"]
+                     + ["note: brownout run above, least VLOGIC 1.25 V"] + run_figures
+                     + ["note: brownout run below, least VLOGIC 1.17 V"] + run_figures + delays
+                     + ["note: brownout run deep, least VLOGIC 0.9 V"] + run_figures + delays
+                     + ["note: brownout run restart, least VLOGIC 1.8 V"] + run_figures)
+
+
+@pytest.mark.parametrize("over, under, excursion", [
+    (0.69, 0.1, 0.69), (0.71, 0.1, 0.71), (0.1, 0.69, 0.69), (0.1, 0.71, 0.71), (0.3, 0.2, 0.3), (0.2, 0.3, 0.3),
+])
+def test_brownout_excursion_takes_the_larger_side(tmp_path, over, under, excursion):
+    found = stage.bench_figures("brownout", brownout(tmp_path, {"below": {"over": over, "under": under}}))
+    assert found.get("excursion_v")[1] == pytest.approx(excursion, rel=REL)
+
+
+# Leg A's stretch lies at 1.0 us and leg B's at 6.6 us, inside VDD's rest at sag.
+@pytest.mark.parametrize("overlap_a, overlap_b, sag, both_on", [
+    ("10n", "4n", 5, 10.0), ("4n", "10n", 5, 10.0), ("-10n", "-10n", 5, 0.0), ("-10n", "3n", 5, 3.0),
+    ("5n", "20n", 0.8, 5.0), ("5n", "20n", 1.2, 20.0),
+])
+def test_brownout_longest_both_on_stretch(tmp_path, overlap_a, overlap_b, sag, both_on):
+    changes = {"below": {"overlap_a": overlap_a, "overlap_b": overlap_b, "sag": sag}}
+    found = stage.bench_figures("brownout", brownout(tmp_path, changes))
+    assert found.get("both_on_ns")[1] == pytest.approx(both_on, rel=REL, abs=1e-6)
+
+
+@pytest.mark.parametrize("peak_a, peak_b, peak", [("100m", "150m", 150.0), ("150m", "100m", 150.0)])
+def test_brownout_peak_current_takes_the_larger_pulse(tmp_path, peak_a, peak_b, peak):
+    found = stage.bench_figures("brownout", brownout(tmp_path, {"deep": {"peak_a": peak_a, "peak_b": peak_b}}))
+    assert found.get("peak_vdd_current_ma")[2] == pytest.approx(peak, rel=REL)
+
+
+@pytest.mark.parametrize("trip, release", [("2n", "500n"), ("300n", "3n")])
+def test_detector_delays_on_known_edges(tmp_path, trip, release):
+    changes = {"deep": {"trip_delay": trip, "release_delay": release}}
+    found = stage.bench_figures("brownout", brownout(tmp_path, changes))
+    assert found.get("trip_delay_ns") == pytest.approx([TRIP_NS[0], float(trip[:-1])], rel=REL)
+    assert found.get("release_delay_ns") == pytest.approx([RELEASE_NS[0], float(release[:-1])], rel=REL)
+
+
+# Here the above run's VLOGIC dips to 1.19 V, under the 1.2 V return, so that its delays can be read.
+def test_trip_in_the_above_run_is_printed_with_a_note(tmp_path):
+    changes = {"above": {"dip": 1.19, "ok_low": 0, "trip_delay": "70n", "release_delay": "80n"}}
+    lines = stage.bench_figures("brownout", brownout(tmp_path, changes)).lines()
+    first = lines.index("note: brownout run above, least VLOGIC 1.19 V")
+    assert lines[first + 4:first + 7] == ["note: the dip above the return tripped the detector",
+                                          "trip_delay_ns = 70", "release_delay_ns = 80"]
+    assert [line for line in lines if line.startswith("trip_delay_ns")] == [
+        "trip_delay_ns = 70", "trip_delay_ns = 40", "trip_delay_ns = 25"]
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"below": {"ok_low": 5}}, "brownout run below: VLOGIC_OK never falls"),
+    ({"deep": {"ok_low": 5}}, "brownout run deep: VLOGIC_OK never falls"),
+    ({"below": {"ok_back": 0}}, "brownout run below: VLOGIC_OK never rises again"),
+    ({"deep": {"ok_back": 0}}, "brownout run deep: VLOGIC_OK never rises again"),
+    ({"below": {"trip_delay": "-100n"}}, "brownout run below: VLOGIC_OK falls at 1.9e-06 s, before VLOGIC"),
+    ({"above": {"ok_low": 0}}, "brownout run above: VLOGIC_OK falls at 2.04e-06 s, but VLOGIC never falls"),
+    ({"restart": {"ok_low": 0}}, "brownout run restart: VLOGIC_OK falls at 2.04e-06 s, but VLOGIC never falls"),
+    ({"above": {"ok_low": 0, "ok_back": 0, "dip": 1.19}}, "brownout run above: VLOGIC_OK never rises again"),
+    ({name: {"rel": 1.9} for name in BROWNOUTS}, "brownout run below: VLOGIC never rises through the release"),
+])
+def test_detector_that_does_not_trip_and_release_fails(tmp_path, capsys, changes, words):
+    folder = brownout(tmp_path, changes)
+    with pytest.raises(spice.SpiceError, match=words):
+        stage.bench_figures("brownout", folder)
+    main_fails("brownout", folder, capsys, words)
+
+
+@pytest.mark.parametrize("returned", ["1.4", "1.5"])
+def test_return_at_or_above_the_release_fails(brownout_folder, tmp_path, capsys, returned):
+    copy_folder(brownout_folder, tmp_path, stage.BROWNOUT_PARAMS,
+                lambda text: text.replace("return = 1.2", f"return = {returned}"))
+    main_fails("brownout", tmp_path, capsys, "is not below its release")
+
+
+def test_return_just_below_the_release_is_read(brownout_folder, tmp_path):
+    copy_folder(brownout_folder, tmp_path, stage.BROWNOUT_PARAMS,
+                lambda text: text.replace("return = 1.2", "return = 1.39"))
+    found = stage.bench_figures("brownout", tmp_path)
+    assert found.get("return_v") == pytest.approx([1.39], rel=REL)
+    assert found.get("release_v") == pytest.approx([1.4], rel=REL)
 
 
 # ---------------------------------------------------------------- missing and garbled input
@@ -406,15 +600,32 @@ def test_garbled_drive_input_fails(drive_folder, tmp_path, capsys, name, change,
     assert captured.out == "" and captured.err.startswith("error:")
 
 
-def test_missing_end_of_burst_parameter_fails(burst_folder, tmp_path, capsys):
-    shutil.copy(burst_folder / stage.BURST_TABLE, tmp_path)
-    text = (burst_folder / stage.BURST_PARAMS).read_text()
-    (tmp_path / stage.BURST_PARAMS).write_text("".join(line + "\n" for line in text.splitlines()
-                                                        if not line.startswith("en_fall")))
-    main_fails("end_of_burst", tmp_path, capsys, "has no en_fall")
+@pytest.mark.parametrize("name, change, words", [
+    (stage.BURST_TABLES[2], None, "end_of_burst_3.data is missing"),
+    (stage.BURST_TABLES[0], drop_last_column, "has the columns"),
+    (stage.BURST_TABLES[3], garble_line, "is not a number"),
+    (stage.BURST_PARAMS, None, "is missing"),
+    (stage.BURST_PARAMS, lambda text: text.replace("en_fall_2 = ", "en_fall = "), "has no en_fall_2"),
+    (stage.BURST_PARAMS, lambda text: text.replace("phase_4 = 0.375\n", ""), "has no phase_4"),
+    (stage.BURST_PARAMS, lambda text: text.replace("period = 1E-06", "period = 1E-0x6"), "is not a number"),
+])
+def test_garbled_end_of_burst_input_fails(burst_folder, tmp_path, capsys, name, change, words):
+    main_fails("end_of_burst", copy_folder(burst_folder, tmp_path, name, change), capsys, words)
 
 
-@pytest.mark.parametrize("bench", ["drive", "overlap", "standby", "sequencing", "end_of_burst"])
+@pytest.mark.parametrize("name, change, words", [
+    ("brownout_deep.data", None, "brownout_deep.data is missing"),
+    ("brownout_restart.data", drop_last_column, "has the columns"),
+    ("brownout_above.data", garble_line, "is not a number"),
+    (stage.BROWNOUT_PARAMS, None, "is missing"),
+    (stage.BROWNOUT_PARAMS, lambda text: text.replace("release = ", "released = "), "has no release"),
+    (stage.BROWNOUT_PARAMS, lambda text: text.replace("return = ", "return "), "is not 'name = value'"),
+])
+def test_garbled_brownout_input_fails(brownout_folder, tmp_path, capsys, name, change, words):
+    main_fails("brownout", copy_folder(brownout_folder, tmp_path, name, change), capsys, words)
+
+
+@pytest.mark.parametrize("bench", ["drive", "overlap", "standby", "sequencing", "end_of_burst", "brownout"])
 def test_empty_folder_fails(tmp_path, capsys, bench):
     main_fails(bench, tmp_path, capsys, "is missing")
 

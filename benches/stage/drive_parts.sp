@@ -10,7 +10,7 @@
 * ---------------------------------------------------------------- stage by supply
 
 xif   EN PHA PHB EN_H ENB_H PHA_H PHB_H VLOGIC_OK VDD_IF VLOGIC 0   interface
-xgate EN_H ENB_H PHA_H PHB_H REQ_HA REQ_LA REQ_HB REQ_LB VDD_CTL 0  gating
+xgate EN_H ENB_H VLOGIC_OK PHA_H PHB_H OUTA OUTB REQ_HA REQ_LA REQ_HB REQ_LB RUN ARM VDD_CTL 0 gating
 xila  REQ_HA REQ_LA GPA GNA ON_HA ON_LA VDD_CTL 0                   interlock
 xilb  REQ_HB REQ_LB GPB GNB ON_HB ON_LB VDD_CTL 0                   interlock
 xdpa  ON_HA GPA VDD_DRV 0                                           driver_p
@@ -52,6 +52,9 @@ vload_on load_on 0 {1-pre}
 .model load_switch sw vt=0.5 vh=0.2 ron=1m roff=1e9
 
 .param pre=1 shift=0 first_period=5 last_period=8
+
+* the second run starts mid-burst, with the gating's burst state set for it
+.ic v(run)={vdd*(1-pre)} v(arm)={vdd*(1-pre)}
 .csparam period={period} on_time={on_time} first_period={first_period} last_period={last_period}
 .csparam rs_load={rs_load} ls_load={ls_load} cs_load={cs_load} c0_load={c0_load} vdd_v={vdd}
 .csparam vlogic_v={vlogic}

@@ -32,7 +32,10 @@ C {lab_pin.sym} 0 330 0 1 {name=l18 sig_type=std_logic lab=0}
 C {vsource.sym} 150 300 0 0 {name=vmarker value="pwl(0 0 20n 0 20.01n 1 390n 1 390.01n 0 420n 0 420.01n 2 790n 2 790.01n 0 820n 0 820.01n 3 1190n 3 1190.01n 0 1220n 0 1220.01n 4 1590n 4 1590.01n 0 1620n 0 1620.01n 5 1990n 5 1990.01n 0)" savecurrent=false}
 C {lab_pin.sym} 150 270 0 1 {name=l19 sig_type=std_logic lab=marker}
 C {lab_pin.sym} 150 330 0 1 {name=l20 sig_type=std_logic lab=0}
-C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value="* The cases start from the all-off state of a running burst, so the gating's
+* burst state is set for the operating point.
+.ic v(xdut.run)=\{vdd\} v(xdut.arm)=\{vdd\}
+.control
 set wr_singlescale
 set wr_vecnames
 tran 0.2n 2000n

@@ -49,6 +49,9 @@ C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value="* the o
 .param mode=1
 .param held=\{mode < 1.5\} drop=\{mode < 1.5\} latch=\{mode < 1.5\} run=\{mode > 3.5\}
 .param vdd_rise=\{mode < 2.5 ? 1m : 10u\}
+* The VLOGIC run starts with the stage running, so the gating's burst state is
+* set for its operating point. The VDD ramps start from 0 V.
+.ic v(xdut.run)=\{vdd*held\} v(xdut.arm)=\{vdd*held\}
 .control
 set wr_singlescale
 set wr_vecnames

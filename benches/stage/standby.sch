@@ -29,7 +29,10 @@ C {lab_pin.sym} -150 330 0 1 {name=l16 sig_type=std_logic lab=0}
 C {vsource.sym} 0 300 0 0 {name=vphb value="0" savecurrent=false}
 C {lab_pin.sym} 0 270 0 1 {name=l17 sig_type=std_logic lab=PHB}
 C {lab_pin.sym} 0 330 0 1 {name=l18 sig_type=std_logic lab=0}
-C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".control
+C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value="* The stage is idle, so the gating's burst state is set low for the operating
+* point, as it comes up while VDD rises.
+.ic v(xdut.run)=0 v(xdut.arm)=0
+.control
 set wr_singlescale
 set wr_vecnames
 tran 100n 10.2u

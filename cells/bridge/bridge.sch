@@ -26,16 +26,21 @@ C {lab_pin.sym} -280 -80 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -260 -80 0 0 {name=l18 sig_type=std_logic lab=VLOGIC}
 C {lab_pin.sym} -280 80 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {gating/gating.sym} 200 0 0 0 {name=xgate}
-C {lab_pin.sym} 80 -40 0 0 {name=l20 sig_type=std_logic lab=EN_H}
-C {lab_pin.sym} 80 -20 0 0 {name=l21 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 80 -60 0 0 {name=l20 sig_type=std_logic lab=EN_H}
+C {lab_pin.sym} 80 -40 0 0 {name=l21 sig_type=std_logic lab=ENB_H}
+C {lab_pin.sym} 80 -20 0 0 {name=l100 sig_type=std_logic lab=VLOGIC_OK}
 C {lab_pin.sym} 80 0 0 0 {name=l22 sig_type=std_logic lab=PHA_H}
 C {lab_pin.sym} 80 20 0 0 {name=l23 sig_type=std_logic lab=PHB_H}
-C {lab_pin.sym} 320 -40 0 1 {name=l24 sig_type=std_logic lab=REQ_HA}
-C {lab_pin.sym} 320 -20 0 1 {name=l25 sig_type=std_logic lab=REQ_LA}
-C {lab_pin.sym} 320 0 0 1 {name=l26 sig_type=std_logic lab=REQ_HB}
-C {lab_pin.sym} 320 20 0 1 {name=l27 sig_type=std_logic lab=REQ_LB}
-C {lab_pin.sym} 120 -80 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 120 80 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 40 0 0 {name=l103 sig_type=std_logic lab=OUTA}
+C {lab_pin.sym} 80 60 0 0 {name=l104 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 320 -60 0 1 {name=l24 sig_type=std_logic lab=REQ_HA}
+C {lab_pin.sym} 320 -40 0 1 {name=l25 sig_type=std_logic lab=REQ_LA}
+C {lab_pin.sym} 320 -20 0 1 {name=l26 sig_type=std_logic lab=REQ_HB}
+C {lab_pin.sym} 320 0 0 1 {name=l27 sig_type=std_logic lab=REQ_LB}
+C {lab_pin.sym} 320 20 0 1 {name=l101 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 320 40 0 1 {name=l102 sig_type=std_logic lab=ARM}
+C {lab_pin.sym} 120 -100 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 120 100 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {interlock/interlock.sym} 600 -250 0 0 {name=xila}
 C {lab_pin.sym} 480 -290 0 0 {name=l30 sig_type=std_logic lab=REQ_HA}
 C {lab_pin.sym} 480 -270 0 0 {name=l31 sig_type=std_logic lab=REQ_LA}
@@ -97,4 +102,4 @@ C {lab_pin.sym} 1520 330 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 390 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 270 0 0 {name=l79 sig_type=std_logic lab=VDD}
 T {PHA high: high side A (xpa) and low side B (xnb) on. PHB high: xpb and xna on.} -400 -480 0 0 0.3 0.3 {}
-T {EN low: both low sides on, both outputs at VSS. The switch cells' netlists come from their layout generator.} -400 -450 0 0 0.3 0.3 {}
+T {EN low: both low sides on, both outputs at VSS, once a running pulse ends. The switch cells' netlists come from their layout generator.} -400 -450 0 0 0.3 0.3 {}
