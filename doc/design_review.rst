@@ -18,7 +18,7 @@ budgets. Every finding was checked against the sign-off manual,
 the PDK or a short probe before the architecture was changed. Each serious
 finding must be closed by the test or run named for it below.
 
-Little of the stage exists yet. The two power switch cells, switch_n and
+The two power switch cells, switch_n and
 switch_p, are drawn by gainbridge.layout and are clean in DRC, LVS and
 extraction under ``signoff run signoff/bridge.toml``. Their sizes and figures
 are given in the datasheet section of the power switch cells. The stand-in
@@ -29,8 +29,10 @@ its ngspice proof, the layout primitives' test cells and the geometry check are
 built and have their own reports. The 1.8-to-5 V interface (input stages,
 level shifters and the VLOGIC-absent detector) is drawn in xschem and meets
 its rows on the schematic at every corner, temperature and mismatch sample,
-and at five crossings with their samples (interface datasheet). The rest of the stage, its benches, the interlock and
-every layout beyond the switch cells are not built yet.
+and at five crossings with their samples (interface datasheet). The control
+path (gating, interlocks and drivers), the bridge schematic and its benches
+meet their rows on the schematic (stage datasheet). Every layout beyond the
+switch cells and the second phase are not built yet.
 
 2 Findings of the first review
 ==============================
@@ -214,13 +216,13 @@ them, are given in the table below.
      - minor
      - EN low is the idle state, and a project row covers the end of a
        burst.
-     - The end-of-burst bench (EN falling at the peak of the tank current,
-       every node within a diode drop of the rails).
+     - The end-of-burst bench (every node within a diode drop of the
+       rails), with EN falling at four phases since the repair after unit 2
+       (case B2).
      - Covered on the schematic. The rows end_of_burst_excursion (at most
-       0.7 V beyond a rail) and end_of_burst_both_on hold at every corner,
-       with 0.58 V at ff_cold and a tank current of 135 mA at EN's fall
-       (stage datasheet, section 5). The run on the extracted stage comes
-       with unit 4.
+       0.7 V beyond a rail) and end_of_burst_both_on hold at every corner
+       and phase (stage datasheet, section 5.5). The run on the extracted
+       stage comes with unit 4.
    * - M3
      - A fixed 5 V preload of the series capacitor is 11% off at 4.5 V, the
        switch-resistance factor k was undefined, and correcting only the
@@ -531,3 +533,132 @@ the unit that builds its part, as given in the table below.
        factor of 0.11 in place of 0.3. The block
        stays at 114 and 206 fingers, and the sizing proof passes on A, D and
        F with the new optima (sizing report, section 7).
+
+6 Cases from probes of the stage schematic
+==========================================
+
+Unit 2 (commit 3a03454) was probed on its schematic netlist with decks that
+no bench of the project held. No leg had both gates out of their off bands in
+any probe, but four cases missed a row of the architecture or showed a
+behaviour that no row covered. B1 to B3 belong to the repair after unit 2 and
+B4 to its second part, as given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 25 20 20
+
+   * - No.
+     - Case
+     - Fix
+     - Unit and run
+     - Status
+   * - B1
+     - VLOGIC dips below the detector's return during a burst and comes
+       back. The detector forced the EN-low state, and its release raised
+       EN_H while PHA_H and PHB_H were low, so all four switches were off
+       with 30 mA to 46 mA of tank current, and OUTB rose 1.02 V above VDD
+       at tt (1.18 V, 0.98 V and 1.27 V at the three corners). With the dip
+       to 0.9 V a high side turned on against 3.3 V after the release.
+     - After EN_H rises, both low sides stay on until the first phase
+       command. The gating holds the burst state in two latches, ARM and
+       RUN, and a burst is entered only at a phase's rising edge.
+     - The repair after unit 2: the brownout bench at every corner, rows
+       brownout_both_on and brownout_excursion.
+     - Covered on the schematic. Both rows are met at every corner (stage
+       datasheet, sections 3.2 and 5.6). The run on the merged netlist
+       comes with unit 4.
+   * - B2
+     - EN falls at a phase edge instead of at the tank current's peak. With
+       EN falling as a phase rises, the low side of the leg at VDD turned on
+       against VDD while its high side's body diode carried the tank
+       current: 0.70 V (tt), 0.65 V (ss_hot) and 0.80 V (ff_cold).
+     - A pulse that is running when EN falls runs to its end, the low side
+       that is on stays on, and the stop waits while the output that swings
+       up is past half of VDD.
+     - The repair after unit 2: the end-of-burst bench at 0, 1/8, 1/4 and
+       3/8 of a period in CI, and ``make burst-phases`` at every sixteenth
+       outside CI.
+     - Covered on the schematic. The rows end_of_burst_excursion and
+       end_of_burst_both_on are met at every corner and phase, and at every
+       sixteenth of the period (stage datasheet, section 5.5). The design
+       changes tried are recorded there. The run on the merged netlist comes
+       with unit 4.
+   * - B3
+     - EN falls for 0.5 us to 5 us during a burst and rises again with the
+       tank ringing. No both-on time, but the first commutation was a hard
+       turn-on of C0 with 1.1 A (ss_hot) to 2.2 A (ff_cold) of VDD current.
+     - A restart run in the brownout bench. Its peak VDD current is given
+       beside the first commutation of a burst from rest, and no row holds
+       it.
+     - The repair after unit 2: the brownout bench's restart run and
+       ``make from-rest``.
+     - Covered on the schematic (stage datasheet, section 5.6).
+   * - B4
+     - A level shifter's pull-downs starved to 0.42/0.7 um still flip, with
+       latch-node edges of 10.9 ns at ss_hot and 125 °C, while the buffered
+       output stays near 2 ns.
+     - The shifters' edge figures print both latch nodes, labelled in the
+       top cell, and a second fault (the starved pull-down) must fail
+       gate_edge.
+     - The second part of the repair after unit 2.
+     - Not covered yet; listed under the faults of the stage in
+       signoff/pending.
+
+7 Findings of the review of the second phase
+============================================
+
+The plan of the second phase (pulse generator, current-sense amplifier and
+their co-simulation with the stage) was reviewed once by reading and hand
+arithmetic. Each finding belongs to the unit that builds its part, and none
+of those units has started, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 30 25
+
+   * - No.
+     - Finding
+     - Fix in the architecture
+     - Unit
+   * - P1
+     - An amplifier that settles the chopped square wave through its
+       feedback needs about 0.8 GHz of gain-bandwidth for 1% of gain.
+     - C_fb is chopped too, and the output chopper sits inside the
+       amplifier ahead of an integrating second stage.
+     - Current-sense amplifier, unit 1 (gain_error at every corner and over
+       40 samples).
+   * - P2
+     - chopper_stopped could not fail offset_mismatch, because the inner
+       chopper still removes the offset.
+     - The fault is held against gain_error at the three corners.
+     - Current-sense amplifier, unit 1 (signoff's faults check).
+   * - P3
+     - The supply budget was set at tt, while a constant-gm current rises by
+       1.33 from 27 °C to 125 °C.
+     - res_high_po in the reference, at most 3.4 uA at tt.
+     - Current-sense amplifier, unit 1 (supply_current at every corner and
+       the amplifier's crossings).
+   * - P4
+     - Timing was held only at the hot slow corner, while the cells are 5%
+       to 16% slower at −40 °C at 1.60 V.
+     - Both slow corners are in the locked limits, and the flow repairs at
+       both.
+     - Pulse generator, unit 2 (signoff's timing check at the four
+       corners).
+   * - P5
+     - The CI budget was already spent before the second phase's serial
+       steps were counted.
+     - Every serial step is counted, sign-offs run as separate jobs, and
+       each block's first unit times its sign-off.
+     - Every unit of the second phase (the .ci/run timed on two cores).
+   * - P6
+     - The register's copy was not a crossing that signoff accepts.
+     - The copy is qualified by the register's idle level synchronised into
+       clk, and shifting depends on sel_a and sel_b alone.
+     - Pulse generator, unit 1 (signoff's crossings check).
+   * - P7
+     - A chopper clock free of the stage current's period beats its 2f
+       ripple into the signal band.
+     - CHOP is f/16 of the waveform, with its edges on whole periods.
+     - Current-sense amplifier, unit 1 (stage_current_error at every
+       corner).

@@ -38,7 +38,8 @@ The ports of the stage are given below.
    * - EN
      - VLOGIC
      - input
-     - high enables switching; low holds both outputs at VSS
+     - high enables switching, from the next phase's rise; low holds both
+       outputs at VSS once a running pulse ends
    * - PHA, PHB
      - VLOGIC
      - input
@@ -68,6 +69,11 @@ The benches probe the nets below inside the stage, by these names.
      - switch requests from the gating
    * - ON_HA, ON_LA, ON_HB, ON_LB
      - granted commands into the drivers
+   * - RUN, ARM
+     - burst state of the gating, set by a bench's ``.ic`` line when it
+       starts the stage mid-burst
+   * - VLOGIC_OK
+     - the VLOGIC detector's output (interface)
 
 2 Cells and sizes
 =================
@@ -82,14 +88,39 @@ and L in um. Every device has L = 0.5 um unless the table says otherwise.
      - Device
      - Size
    * - gating
-     - phase inverters and the four output inverters
+     - inverters (phases, OK, busy, the second sense inverters and the four
+       requests)
      - pfet W = 2, nfet W = 1
    * - gating
-     - 3-input NANDs of the high-side requests
+     - 2-input NORs (idle, arm set, run set, the ARM and LAST latches and
+       run_b)
+     - series pfets W = 4, nfets W = 1
+   * - gating
+     - 3-input NORs (stop, and RUN from stop_d, OK low and run_b)
+     - series pfets W = 6, nfets W = 1
+   * - gating
+     - output sense, nfets from OUTA and OUTB with their gates at VDD
+     - W = 1
+   * - gating
+     - first inverters of the output sense, long so that the outputs' slow
+       swing draws little through current
+     - pfet and nfet W = 0.42, L = 2
+   * - gating
+     - keepers that restore a high sense node to VDD
+     - pfet W = 0.42, L = 1
+   * - gating
+     - 3-input NANDs of the requests and their terms
      - pfets W = 2, series nfets W = 3
    * - gating
-     - AND-OR-inverts of the low-side requests
-     - pfets W = 4, nfet of ENB_H W = 1, series nfets W = 2
+     - 2-input NANDs of the low-side requests and of late
+     - pfets W = 2, series nfets W = 2
+   * - gating
+     - MOS capacitors of the ARM and RUN latches, nfet from the low node to
+       VSS and pfet from the high node to VDD
+     - W = 2, L = 2
+   * - gating
+     - stop deglitch
+     - one delay_cell
    * - interlock
      - GN sense inverter
      - nfet W = 4, pfet W = 0.42, L = 2
@@ -122,17 +153,23 @@ and L in um. Every device has L = 0.5 um unless the table says otherwise.
      - four inverters, ON to GN
      - nfet and pfet W = 1 and 2.5, 3 and 7.5, 10 and 25, 80 and 60
 
-The control path holds 136 devices (gating 36, each interlock 18 and its
-two delay cells 18, each driver_p 6, each driver_n 8), and the interface 71.
+The control path holds 249 devices (gating 140 and its delay cell 9, each
+interlock 18 and its two delay cells 18, each driver_p 6, each driver_n 8),
+and the interface 71.
 
 3 Operation
 ===========
 
-3.1 Enable gating
------------------
+3.1 Enable gating and the burst state
+-------------------------------------
 
 The gating decodes the shifted inputs into four requests, so the high and
-low request of a leg are never high together.
+low request of a leg are never high together. Two latches hold the burst
+state. ARM is set by EN_H while both phases are low and cleared by ENB_H.
+RUN is set by the first phase that rises once ARM is set. It is cleared once
+EN_H and both phases have been low for the delay of a delay cell, and at once
+when the VLOGIC detector's output OK falls. The requests follow from RUN as
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -140,19 +177,58 @@ low request of a leg are never high together.
    * - Request
      - Logic
    * - REQ_HA
-     - EN_H and PHA_H and not PHB_H
+     - RUN and PHA_H and not PHB_H
    * - REQ_LA
-     - ENB_H or (PHB_H and not PHA_H)
+     - not REQ_HA, and (not RUN, or PHB_H and not PHA_H, or ENB_H and
+       REQ_LA)
    * - REQ_HB
-     - EN_H and PHB_H and not PHA_H
+     - RUN and PHB_H and not PHA_H
    * - REQ_LB
-     - ENB_H or (PHA_H and not PHB_H)
+     - not REQ_HB, and (not RUN, or PHA_H and not PHB_H, or ENB_H and
+       REQ_LB)
 
-With EN low both low sides are requested and both high sides are not, so the
-outputs sit at VSS. The state draws only the leakage of the off devices. With
-both phases high, no switch is requested.
+While RUN is low both low sides are requested and both high sides are not,
+so the outputs sit at VSS. The state draws only the leakage of the off
+devices. With RUN high the requests follow the phases, and with both phases
+high no switch is requested.
 
-3.2 Interlock
+Both latches start low while VDD rises, because a MOS capacitor ties each
+latch's low node to VSS and its high node to VDD. A bench that starts the
+stage mid-burst sets RUN and ARM high for its operating point with an
+``.ic`` line, because with EN and a phase high a latch has no single DC
+solution. RUN and ARM are nets of the bridge for that reason.
+
+3.2 Entering and leaving a burst
+--------------------------------
+
+A burst is entered only at the rising edge of a phase. After EN_H rises, from
+EN or from the detector's release, both low sides stay on until a phase
+rises after a moment with both phases low. A tank that still rings therefore
+meets a normal commutation, in which one low side turns off and the high side
+of its leg turns on after the interlock's dead time, and the all-off state
+never lasts longer than that dead time while tank current flows.
+
+When EN falls during an on-time, the pulse runs to its end. The low side that
+is on stays on through the phase's fall, held by the term ENB_H and REQ_L, so
+only the output of the pulsed leg swings, towards VSS, with the tank current.
+Its low side is requested once RUN clears, a delay cell's delay after the
+phase falls, and turns on after the interlock's dead time, by which time the
+output has swung most of the way down. When EN falls while both phases are
+low, RUN clears after the same delay, unless a phase rises first, in which
+case that pulse runs to its end. The delay also decides the race between EN
+falling and a phase rising together in favour of the pulse.
+
+Late in the dead interval the leg whose low side turned off at the last
+phase's fall has swung most of the way to VDD, and its low side would turn on
+against it and discharge C0 hard. A latch LAST remembers which phase rose
+last, and the outputs are sensed through nfets whose gates sit at VDD, so
+the sensing inverters never see more than VDD less a threshold. While that
+leg's output is above half of VDD (the signal late), the stop waits, so the
+next pulse runs and the burst ends at its fall. A trip of the
+VLOGIC detector clears RUN at once, because the shifters' states cannot be
+trusted once VLOGIC is low.
+
+3.3 Interlock
 -------------
 
 A granted request waits until the opposite gate of its leg is sensed off. GN
@@ -171,7 +247,7 @@ delay cells of a leg put out a high command as VDD passed 1 V, and at
 ff_cold both gates of each leg left their off bands for 114 ns in a 10 us
 VDD ramp (section 5.4).
 
-3.3 Drivers
+3.4 Drivers
 -----------
 
 The drivers taper by about four per stage. The last stage of each driver
@@ -215,7 +291,7 @@ The benches are listed below.
      - the same
    * - overlap
      - outputs unloaded, EN high, five command cases of 400 ns from the
-       all-off state
+       all-off state of a running burst
      - dead_time_ns of each leg and case, peak_vdd_current_ma
    * - standby
      - EN, PHA and PHB low for 10.2 us
@@ -227,10 +303,24 @@ The benches are listed below.
      - both_on_ns and peak_vdd_current_ma of each run, output_v of the VLOGIC
        run once EN is low, ramp_output_v of the EN-low VDD ramps
    * - end_of_burst
-     - transducer A preloaded and driven, EN falls at 3.25 periods, where
-       the tank current peaks
-     - excursion_v beyond VDD or below VSS of OUTA, OUTB and the four gates,
-       tank_current_ma at EN's fall, both_on_ns
+     - transducer A preloaded and driven, four runs in which EN falls at 0,
+       1/8, 1/4 and 3/8 of a period after PHA rises in the second period,
+       each run 0.6 of a period past EN's fall (first_phase moves the four
+       phases)
+     - excursion_v beyond VDD or below VSS of OUTA, OUTB and the four gates
+       once EN falls, tank_current_ma at EN's fall, both_on_ns, each once a
+       run
+   * - brownout
+     - a pre-run ramps VLOGIC from the corner's value to 0.8 V and back in
+       400 us each with the stage idle and reads the detector's return and
+       release; then transducer A is preloaded and driven while VLOGIC dips,
+       from PHB's rise in the first period, in 200 ns to 50 mV above the
+       return, to 30 mV below it and to 0.9 V, holds for 2 us and returns
+       in 200 ns; a fourth run holds EN low for 2 us from a quarter period
+       after that PHB rise
+     - return_v and release_v, then for each run both_on_ns, excursion_v and
+       peak_vdd_current_ma over the whole run, and the detector's
+       trip_delay_ns and release_delay_ns where it trips
 
 The overlap cases are: 1, exact complements (PHA falls as PHB rises); 2, PHB
 rises 10 ns before PHA falls; 3, PHA and PHB rise together; 4, PHB rises 3 ns
@@ -282,15 +372,24 @@ below, each at every corner.
    * - end_of_burst_both_on
      - end_of_burst.both_on_ns
      - at most 0 ns
+   * - brownout_excursion
+     - brownout.excursion_v
+     - at most 0.7 V
+   * - brownout_both_on
+     - brownout.both_on_ns
+     - at most 0 ns
+
+The trip delay runs from VLOGIC falling through the return to VLOGIC_OK
+falling through half of VDD, and the release delay from VLOGIC rising through
+the release to VLOGIC_OK rising through half of VDD.
 
 5 Figures
 =========
 
-Every figure of this section is from ``signoff run signoff/bridge.toml``
-(``make``) on the schematic netlist at commit 0ad0fc2, whose schematics and
-benches are the ones described here. The ``.ci/run`` of commit 108c9e2 on a
-clean clone wrote the same row table. The limits are the specification's and the
-project rows of section 4.
+Every figure of this section is from ``signoff run signoff/bridge.toml`` on
+the schematic netlist of commit 17cc4f0, whose schematics and benches are
+the ones described here. The limits are the specification's and the project
+rows of section 4.
 
 5.1 Drive
 ---------
@@ -309,19 +408,19 @@ slowest of PHA_H, PHB_H and EN_H.
      - ff_cold
    * - efficiency_pct, transducer A
      - at least 95 (guaranteed), 80
-     - 97.57
-     - 96.76
-     - 98.04
+     - 97.56
+     - 96.75
+     - 98.02
    * - load_power_mw, transducer A
      - at least 150
-     - 318.2
-     - 255.1
-     - 387.2
+     - 318.4
+     - 255.4
+     - 387.5
    * - supply power (mW)
      -
-     - 326.7
-     - 263.1
-     - 396.6
+     - 327.0
+     - 263.4
+     - 397.0
    * - settle_pct
      - at most 0.5
      - 0.05
@@ -329,50 +428,52 @@ slowest of PHA_H, PHB_H and EN_H.
      - 0.10
    * - gate edge, % of on-time (ns)
      - at most 2
-     - 0.68 (2.46)
-     - 0.88 (3.19)
+     - 0.69 (2.49)
+     - 0.90 (3.24)
      - 0.61 (2.18)
    * - shifter edge, % of on-time (ns)
      - at most 2
-     - 0.19 (0.69)
-     - 0.28 (1.00)
-     - 0.14 (0.51)
+     - 0.22 (0.80)
+     - 0.33 (1.20)
+     - 0.17 (0.60)
    * - turn_on_vds_v, high sides
-     - 
-     - 0.19
-     - 0.16
-     - 0.06
+     -
+     - 0.21
+     - 0.05
+     - 0.28
    * - turn_on_vds_v, low sides
      - at most 1.0 at tt
-     - 0.42
-     - 0.48
-     - 0.39
+     - 0.43
+     - 0.26
+     - 0.17
    * - PHA to GPA turn-off delay (ns), the preload's shift
      -
-     - 4.2
-     - 5.9
-     - 3.2
-   * - PHA to GPA turn-on delay (ns)
+     - 4.4
+     - 6.1
+     - 3.4
+   * - PHA to GPA turn-on delay at a burst's entry (ns)
      -
-     - 16.7
-     - 25.9
-     - 11.6
+     - 20.0
+     - 30.5
+     - 14.2
    * - efficiency_pct, transducer B (stretch)
      - at least 80
-     - 97.40
-     - 96.54
-     - 97.89
+     - 97.38
+     - 96.52
+     - 97.87
    * - load_power_mw, transducer B
      -
-     - 273.2
-     - 218.0
-     - 333.4
+     - 273.4
+     - 218.3
+     - 333.6
 
-The turn-on edges are the slow ones (GPA falling, GNA rising, 2.2 ns to
+The turn-on edges are the slow ones (GPA falling, GNA rising, 1.9 ns to
 3.2 ns), because each driver's last stage is skewed towards holding its
-switch off. The turn-on delay exceeds the turn-off delay by the interlock's
-dead time. At tt the high sides turn on with OUTA 0.19 V above VDD and the
-low sides with OUTA 0.42 V above VSS.
+switch off. The turn-on delay is read in the bench's first run, where PHA's
+pulse enters a burst, so it holds the setting of RUN as well as the
+interlock's dead time. The burst state and the output sense load PHA_H and
+PHB_H, which adds 0.1 ns to the turn-off delay. Against the gating of unit 2
+(commit 0ad0fc2) the efficiency is 0.01 to 0.02 points lower.
 
 5.2 Dead time and overlap current
 ---------------------------------
@@ -392,23 +493,23 @@ leg has only one gate moving and prints no dead time.
      - ff_cold
    * - 1, complements, leg A
      - 14.0 ns
-     - 22.4 ns
+     - 22.5 ns
      - 9.4 ns
    * - 1, complements, leg B
      - 14.4 ns
      - 23.1 ns
      - 9.7 ns
    * - 2, PHB 10 ns early, leg A
-     - 22.6 ns
-     - 30.8 ns
-     - 18.2 ns
+     - 22.9 ns
+     - 31.1 ns
+     - 18.4 ns
    * - 2, PHB 10 ns early, leg B
-     - 23.0 ns
-     - 31.3 ns
+     - 22.9 ns
+     - 31.1 ns
      - 18.4 ns
 
-Over the 40 mismatch samples at tt the least dead time is 13.81 ns (sample
-2) and the greatest 23.17 ns. The complement case lies inside the intended
+Over the 40 mismatch samples at tt the least dead time is 13.84 ns (sample
+12) and the greatest 23.16 ns. The complement case lies inside the intended
 8 ns to 15 ns at tt and ff_cold and reaches 23 ns at ss_hot.
 
 The peak VDD current of each case, outputs unloaded, is given below. The
@@ -424,30 +525,30 @@ rows overlap_current allow 500 mA, while a double grant of a leg draws about
      - ff_cold
      - tt, 40 samples
    * - 1
-     - 108 mA
-     - 79.3 mA
-     - 138 mA
-     - 81.9 mA to 114 mA
+     - 97.3 mA
+     - 66.1 mA
+     - 132 mA
+     - 79.7 mA to 114 mA
    * - 2
-     - 111 mA
-     - 83.3 mA
+     - 114 mA
+     - 84.1 mA
      - 140 mA
-     - 110 mA to 115 mA
+     - 112 mA to 115 mA
    * - 3
-     - 3.2 mA
-     - 1.8 mA
-     - 4.8 mA
-     - 2.9 mA to 3.2 mA
-   * - 4
-     - 1.8 mA
-     - 1.1 mA
+     - 3.8 mA
      - 2.4 mA
-     - 1.7 mA to 2.1 mA
+     - 5.8 mA
+     - 3.8 mA to 4.0 mA
+   * - 4
+     - 2.5 mA
+     - 1.5 mA
+     - 3.7 mA
+     - 2.2 mA to 2.8 mA
    * - 5
-     - 109 mA
-     - 81.2 mA
+     - 114 mA
+     - 83.8 mA
      - 141 mA
-     - 100 mA to 114 mA
+     - 110 mA to 114 mA
 
 5.3 Standby
 -----------
@@ -465,11 +566,17 @@ The supply current with EN, PHA and PHB low is given below. The row allows
    * - 27 °C
      - 0.211 uA
      - 0.145 uA
-     - 0.321 uA
+     - 0.322 uA
    * - 125 °C
-     - 0.330 uA
-     - 0.175 uA
-     - 0.743 uA
+     - 0.342 uA
+     - 0.180 uA
+     - 0.776 uA
+
+The standby bench sets RUN and ARM low for its operating point, the state
+that the latches' capacitors give while VDD rises. A run of the present
+netlist without that line read the same currents. An earlier netlist of this
+unit, whose LAST latch was not cleared while RUN is low, read 296 uA to
+561 uA at its operating point, which is why LAST is cleared by RUN.
 
 5.4 Sequencing
 --------------
@@ -486,29 +593,31 @@ current.
      - ss_hot
      - ff_cold
    * - VLOGIC falls and returns
-     - 0 ns, 60.7 mA
-     - 0 ns, 31.2 mA
-     - 0 ns, 31.8 mA
+     - 0 ns, 55.0 mA
+     - 0 ns, 32.0 mA
+     - 0 ns, 41.5 mA
    * - VDD ramp of 1 ms, EN low
      - 0 ns, 0.018 mA
-     - 0 ns, 0.005 mA
+     - 0 ns, 0.004 mA
      - 0 ns, 0.034 mA
    * - VDD ramp of 10 us, EN low
      - 0 ns, 2.1 mA
      - 0 ns, 1.6 mA
-     - 0 ns, 2.7 mA
+     - 0 ns, 2.6 mA
    * - VDD ramp of 10 us, phases running
-     - 0 ns, 108 mA
-     - 0 ns, 83.5 mA
-     - 0 ns, 136 mA
+     - 0 ns, 112 mA
+     - 0 ns, 83.8 mA
+     - 0 ns, 139 mA
 
 Once EN reads low in the VLOGIC run, both outputs stay below 10 nV while the
 shifters hold EN and PHA high from before the drop (row sequencing_output).
 In the fast EN-low ramps the outputs follow VDD up to 0.95 V (tt), 0.77 V
-(ss_hot) and 1.03 V (ff_cold) while VDD is 1.16 V to 1.34 V, below the gate
-drive the low-side switches need, and return to VSS as VDD rises further.
+(ss_hot) and 1.02 V (ff_cold) while VDD is 1.16 V to 1.33 V, below the gate
+drive the low-side switches need, and return to VSS as VDD rises further. In
+the ramp with the phases running, RUN stays low until VDD reaches about
+1.6 V and a phase rises, so both low sides are requested until then.
 
-With the first delay cell (section 3.2) the row missed at ff_cold: both
+With the first delay cell (section 3.3) the row missed at ff_cold: both
 delay cells of a leg put out a high command as VDD passed 1 V, and both
 gates of each leg sat 0.2 V to 0.8 V from their off rails for 114 ns in the
 EN-low ramp and 55 ns with the phases running, while VDD delivered at most
@@ -518,12 +627,156 @@ The present cell starts low, and every ramp reads 0 ns.
 5.5 End of burst
 ----------------
 
-EN falls 3.25 periods into a preloaded drive, at 122 mA (tt), 110 mA
-(ss_hot) and 135 mA (ff_cold) of tank current. Both low sides turn on after
-the interlock's dead time, and the current decays through them. OUTA, OUTB
-and the four gates pass a rail by at most 0.41 V (tt), 0.10 V (ss_hot) and
-0.58 V (ff_cold), each the forward drop of a switch's body diode during the
-dead time, against the row's 0.7 V. No leg has both gates out of their bands.
+The largest excursion of OUTA, OUTB and the four gates beyond a rail once EN
+falls is given below for each of the bench's four phases. No leg had both
+gates out of their bands in any run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN falls after PHA rises
+     - tt
+     - ss_hot
+     - ff_cold
+   * - 0 (tank current 3.6 mA at tt)
+     - 0.32 V
+     - 0.07 V
+     - 0.53 V
+   * - 1/8
+     - 0.33 V
+     - 0.07 V
+     - 0.54 V
+   * - 1/4 (the tank current's peak, 122 mA at tt)
+     - 0.33 V
+     - 0.06 V
+     - 0.54 V
+   * - 3/8 (9 ns after PHA falls)
+     - 0.17 V
+     - 0.36 V
+     - 0.52 V
+
+In the first three phases the pulse runs to its end, and the excursion is
+the drag of C0 below VSS while the pulsed leg's low side discharges what is
+left of its output's swing. At 3/8 both low sides turn on early in the dead
+interval. ``make burst-phases`` runs the same bench with EN at every other
+sixteenth of the period. The mirror half (1/2 to 7/8) reads within 0.03 V of
+the first half at each corner, and over all sixteen phases the largest
+excursion is 0.33 V (tt), 0.36 V (ss_hot) and 0.57 V (ff_cold, at 1/2), with
+no both-on time. EN may therefore fall at any phase of a running burst. The
+run of that target is on the schematics of commit 17cc4f0.
+
+A rerun of the four phases with the bench's time step halved to 0.25 ns, and
+one with it doubled to 1 ns, on an earlier netlist of this unit, moved the
+largest excursion of a corner by at most 0.015 V and a single phase's by up
+to 0.08 V. The excursion is a peak of under a nanosecond, so single phases
+are read to about 0.05 V.
+
+5.6 Brown-out and restart
+-------------------------
+
+The brownout bench's figures are given below. The pre-run reads the
+detector's return and release with VLOGIC ramping at about 2.5 mV/us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - return and release
+     - 1.138 V, 1.217 V
+     - 1.002 V, 1.083 V
+     - 1.237 V, 1.315 V
+   * - dip 50 mV above the return: excursion, peak VDD current
+     - 0.38 V, 279 mA
+     - 0.23 V, 327 mA
+     - 0.60 V, 234 mA
+   * - dip 30 mV below the return: excursion, peak VDD current
+     - 0.58 V, 1.51 A
+     - 0.51 V, 1.05 A
+     - 0.62 V, 2.10 A
+   * - dip to 0.9 V: excursion, peak VDD current
+     - 0.60 V, 1.47 A
+     - 0.45 V, 1.04 A
+     - 0.63 V, 2.08 A
+   * - EN low for 2 us: excursion, peak VDD current
+     - 0.56 V, 1.48 A
+     - 0.38 V, 1.03 A
+     - 0.66 V, 2.08 A
+   * - trip delay, dip below and to 0.9 V
+     - 717 ns, 261 ns
+     - 1348 ns, 647 ns
+     - 468 ns, 151 ns
+   * - release delay, dip below and to 0.9 V
+     - 120 ns, 152 ns
+     - 108 ns, 152 ns
+     - 110 ns, 129 ns
+
+No leg had both gates out of their bands in any run, and the dip above the
+return never tripped the detector. In that dip the stage keeps running with
+VLOGIC below its rated range (1.29 V at ff_cold), where the shifters are
+slower. High side B then turns on late, and OUTB passes VDD by 0.60 V through
+its body diode first. The peak VDD currents above 1 A are the
+first commutation after the detector's release or after EN's return, where
+the ringing tank meets the first phase edge with C0 at 0 V. They compare with
+the first commutation of a burst started from rest in section 8 (case B3),
+and no row holds them.
+
+The detector's trip clears RUN at once, at whatever phase it comes, because
+the shifters' states cannot be trusted once VLOGIC is low. Its excursion
+therefore depends on the phase of the trip, as an EN stop did before this
+unit's repair (section 5.7), while the bench's trips fall where they fall.
+The trip of the dip below the return lands 79 ns before PHB rises at tt, in
+the middle of the dead interval, and read 0.58 V to 0.71 V over the netlists
+of this unit's attempts. A trip at the start of a pulse at ff_cold would read
+about 0.8 V, the figure of an immediate stop there in the first design.
+
+5.7 Design attempts
+-------------------
+
+The figures below are of the designs tried for the burst's entry and exit,
+on the end-of-burst and brownout decks. Those in the first two rows are of
+commit 3a03454. The others are from scratch netlists of the gating, written
+as SPICE subcircuits in place of the gating of that commit or of this unit,
+which are not in the repository. Each figure is the largest excursion of its
+runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - EN at 0, 1/8, 1/4, 3/8 (tt, ss_hot, ff_cold)
+     - EN late in a dead interval (7/16)
+     - restart after 2 us with EN low
+   * - unit 2: EN low requests both low sides at once
+     - 0.73 V, 0.68 V, 0.80 V
+     - 0.76 V
+     - not run
+   * - RUN set by EN_H and a phase that is high, pulse run to its end
+     - 0.54 V, 0.33 V, 0.66 V
+     - 0.76 V to 0.78 V
+     - 0.88 V to 0.90 V
+   * - RUN set only by a phase's rise after ARM
+     - 0.54 V, 0.33 V, 0.66 V
+     - 0.76 V to 0.78 V, run on the design above, whose stop is the same
+     - 0.37 V to 0.65 V
+   * - and the stopping leg's low side requested after RUN clears, the
+       other held
+     - 0.33 V, 0.36 V, 0.54 V
+     - 0.80 V to 1.79 V, and a run at ff_cold that ngspice could not finish
+     - 0.31 V to 0.54 V
+   * - and the stop waits while late (this design)
+     - 0.33 V, 0.36 V, 0.54 V
+     - 0.32 V, 0.10 V, 0.56 V
+     - 0.38 V to 0.66 V
+
+Two designs of the trip were tried as well and left out. Letting the trip
+wait while late raised the dip below the return to 0.69 V at tt, because a
+phase's rise flips LAST and the trip then comes against the leg that has
+swung up. Letting the trip end a pulse as EN does, with a backstop of about
+0.5 us to 1.6 us for shifters left stale by a collapsed VLOGIC, read 0.64 V at
+tt, and ngspice could not finish its run at ff_cold.
 
 6 Faults
 ========
@@ -543,40 +796,45 @@ section 5.
    * - switch_fingers_halved
      - 57 and 103 fingers in cells/switches/params.toml
      - efficiency_guaranteed
-     - caught, 94.10% at ss_hot (95.68% tt, 96.61% ff_cold)
+     - caught, 94.08% at ss_hot (95.67% tt, 96.59% ff_cold)
    * - dead_time_bypassed
      - both delay cells of the interlock bypassed
      - dead_time
-     - caught, 0.68 ns at ff_cold (0.90 ns tt, 1.31 ns ss_hot)
+     - caught, 0.68 ns at ff_cold (0.89 ns tt, 1.31 ns ss_hot)
    * - level_shifter_pull_down_shrunk
      - both shifter pull-downs cut from 10 um to 1 um
      - gate_edge
-     - missed, the slowest shifter edge is 0.95 ns (0.26%) at ss_hot
+     - missed, the slowest shifter edge is 1.05 ns (0.29%) at ss_hot
 
 The shrunk pull-down is not caught. Its nfets still beat the 0.42/2
 cross-coupled pfets by far, and the smaller drains load the shifter's
-internal nodes less, so its output edges stay below 1 ns and the PHA-to-GPA
-turn-off delay shortens by 0.4 ns to 0.8 ns. The fault stays listed as
-bridge:faults:level_shifter_pull_down_shrunk, and the design is not changed
-to catch it.
+internal nodes less, so its output edges stay near 1 ns. The fault stays
+listed as bridge:faults:level_shifter_pull_down_shrunk, and the design is not
+changed to catch it.
 
 7 Second simulations
 ====================
 
 The efficiency was computed a second time from the stage with its supply
 split into four groups (switches, drivers, gating with interlocks, and the
-interface) and VLOGIC, in ``make stage-parts`` at commit 0ad0fc2. The
-groups' energies sum to
-the drive bench's efficiency within 0.002 points at each corner, and the
-switches lose 6.8 mW (tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run
-gives the drivers' share against the sizing model (sizing report, section
-2.1).
+interface) and VLOGIC, in ``make stage-parts`` at commit 0ad0fc2, on the
+gating of unit 2. The groups' energies summed to the drive bench's
+efficiency within 0.002 points at each corner, and the switches lost 6.8 mW
+(tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run gives the drivers'
+share against the sizing model (sizing report, section 2.1). It was not
+repeated on the present gating.
 
 The dead time of case 1, leg A at tt was read from the listed samples of the
 overlap table of the first delay cell's run (commit 55e345a) by linear
 interpolation. GPA reaches 4.5 V at 204.102 ns and
 GNA reaches 0.5 V at 216.545 ns, 12.443 ns apart, which is the bench's
 12.4434 ns (tests/test_dead_time_reading.py).
+
+The detector's trip delay in the dip below the return at tt was read the
+same way from a cut of the run of section 5.6 (tests/cases/stage_measure).
+VLOGIC falls through the return, 1.13804 V, at 680.726 ns, and VLOGIC_OK
+through 2.5 V at 1397.442 ns, 716.716 ns apart, which is the bench's
+716.7157 ns (tests/test_trip_delay_reading.py).
 
 The synthetic tables of tests/test_stage_measure.py hold every figure of
 gainbridge.stage against hand values.
@@ -589,7 +847,7 @@ that no corner reaches, with VLOGIC at 1.62 V, and judges every bridge row
 of those benches. The stage's schematic holds no kit resistor or capacitor,
 so the crossings of passives against transistors do not move it and are not
 run. The figures are given below, from a run on the schematics and benches
-of commit 0ad0fc2.
+of commit 17cc4f0.
 
 .. list-table::
    :header-rows: 1
@@ -601,45 +859,46 @@ of commit 0ad0fc2.
      - Dead time
      - Overlap current
    * - ss, 4.5 V, −40 °C
-     - 97.82%
-     - 258.3 mW
-     - 0.66%
+     - 97.81%
+     - 258.6 mW
+     - 0.65%
      - 13.4 ns
-     - 106.6 mA
+     - 107.3 mA
    * - ff, 4.5 V, 125 °C
-     - 96.95%
-     - 255.8 mW
+     - 96.93%
+     - 256.1 mW
      - 0.86%
      - 18.3 ns
-     - 84.7 mA
+     - 86.3 mA
    * - sf, 5.5 V, −40 °C
-     - 97.99%
-     - 387.0 mW
-     - 0.59%
+     - 97.98%
+     - 387.2 mW
+     - 0.60%
      - 10.2 ns
-     - 138.2 mA
+     - 140.2 mA
    * - fs, 5.5 V, −40 °C
-     - 98.01%
-     - 386.9 mW
+     - 97.99%
+     - 387.3 mW
      - 0.63%
      - 10.3 ns
-     - 139.8 mA
+     - 140.2 mA
    * - sf, 4.5 V, 125 °C
-     - 96.84%
-     - 255.5 mW
+     - 96.82%
+     - 255.7 mW
      - 0.86%
-     - 20.0 ns
-     - 83.4 mA
+     - 19.9 ns
+     - 84.9 mA
 
 All 30 row checks are met, and the least dead time is 10.2 ns (sf, 5.5 V,
 −40 °C). Mismatch samples are run at a crossing only where a figure comes
 within a tenth of a two-sided window of its limit, and no row of these
-benches has a two-sided window, so none are run.
+benches has a two-sided window, so none are run. The end-of-burst and
+brownout benches are not run at the crossings.
 
 ``make from-rest`` runs the drive bench without its preload for 60 us and
 measures periods 53 to 60 (benches/stage/drive_from_rest.sch), against the
 preloaded window of periods 5 to 8. The comparison is given below, from a
-run on commit 0ad0fc2.
+run on commit 17cc4f0.
 
 .. list-table::
    :header-rows: 1
@@ -650,24 +909,51 @@ run on commit 0ad0fc2.
      - Load power from rest
      - Preloaded
    * - tt
-     - 97.573%
-     - 97.572%
-     - 319.89 mW
-     - 318.19 mW (−0.53%)
+     - 97.558%
+     - 97.556%
+     - 319.90 mW
+     - 318.43 mW (−0.46%)
    * - ss_hot
-     - 96.750%
-     - 96.759%
-     - 254.69 mW
-     - 255.06 mW (+0.15%)
+     - 96.742%
+     - 96.748%
+     - 254.72 mW
+     - 255.39 mW (+0.26%)
    * - ff_cold
-     - 98.044%
-     - 98.039%
+     - 98.028%
+     - 98.022%
      - 390.76 mW
-     - 387.24 mW (−0.90%)
+     - 387.52 mW (−0.83%)
 
-The efficiency agrees within 0.009 points and the load power within 0.9%.
-Each run from rest costs about 190 CPU-s against 39 CPU-s preloaded, on a
+The efficiency agrees within 0.006 points and the load power within 0.9%.
+Each run from rest costs about 310 CPU-s against 61 CPU-s preloaded, on a
 machine shared with other runs.
+
+The same target prints the peak VDD current of each run's first period. The
+run from rest starts with EN and PHA high and C0 at VDD, so its first
+commutation, where PHB rises, swings C0 from VDD to −VDD with the tank at
+rest. It is given below beside the first commutation after a restart, from
+the brownout bench (section 5.6), for case B3 of the design review. No row
+holds either.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First commutation from rest
+     - First commutation after 2 us with EN low
+     - First period of the preloaded drive
+   * - tt
+     - 2.22 A
+     - 1.48 A
+     - 123 mA
+   * - ss_hot
+     - 1.54 A
+     - 1.03 A
+     - 110 mA
+   * - ff_cold
+     - 2.98 A
+     - 2.08 A
+     - 136 mA
 
 9 Not covered yet
 =================
@@ -675,7 +961,13 @@ machine shared with other runs.
 The following are open and listed in signoff/pending.
 
 * The layouts of the gating, interlock, delay cell, drivers and the top
-  cell come with unit 3, so every row holds on the schematic only.
+  cell come with unit 3, so every row holds on the schematic only. The
+  output sense, RUN and ARM must be labelled in the top cell with the other
+  probed nets.
 * The shrunk pull-down fault is not caught (section 6).
 * The crossings and the start from rest are run on the schematic; their
   reruns on the extracted stage come with unit 4.
+
+The detector's trip still ends a burst at once, at any phase (section 5.6).
+No bench places a trip at the phase where an immediate stop reads most, so
+that case is not run.
