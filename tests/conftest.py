@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
-from gainbridge import spice
+from gainbridge import spice, waveform
 
 from gainbridge.layout.tech import LAYERS
 
@@ -42,3 +42,12 @@ def run_changed(case, folder, corner, **changes):
     deck = folder / "deck.sp"
     deck.write_text(text)
     return spice.run(deck, folder / "run", corner)
+
+
+def read_cut(path, name, columns, folder):
+    """A cut of a run's wrdata table, whose first line names its source table."""
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith(f"# cut from {name}")
+    table = folder / name
+    table.write_text("\n".join(lines[1:]) + "\n")
+    return waveform.read_table(table, columns)

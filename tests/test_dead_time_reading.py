@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import read_cut
 from gainbridge import stage, waveform
 
 CUT = Path("tests/cases/stage_measure/overlap_tt_case1.data")
@@ -35,12 +36,7 @@ AGREEMENT_NS = 0.05
 
 @pytest.fixture(scope="module")
 def cut(tmp_path_factory):
-    # The cut's first line names its source; read_table takes the wrdata header as the first line.
-    lines = CUT.read_text().splitlines()
-    assert lines[0].startswith("# cut from overlap.data")
-    table = tmp_path_factory.mktemp("cut") / "overlap.data"
-    table.write_text("\n".join(lines[1:]) + "\n")
-    return waveform.read_table(table, stage.OVERLAP_COLUMNS)
+    return read_cut(CUT, "overlap.data", stage.OVERLAP_COLUMNS, tmp_path_factory.mktemp("cut"))
 
 
 def test_instants_read_from_the_rows(cut):
