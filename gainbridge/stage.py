@@ -50,7 +50,8 @@ BURST_COLUMNS = ("v(vdd)", "v(en)", "i(ls)", "v(outa)", "v(outb)", "v(xdut.gpa)"
                  "v(xdut.gnb)")
 BURST_NAMES   = ("period", *[f"{name}_{run}" for run in range(1, BURST_RUNS + 1) for name in ("en_fall", "phase")])
 
-# Both low sides are on within 0.45 of a period after EN falls at any phase, so each run must cover half a period.
+# The stop comes at the latest where the pulse after EN's fall ends, under half a period later, so each run must
+# cover half a period.
 BURST_AFTER   = 0.5
 
 BROWNOUT_RUNS    = ("above", "below", "deep", "restart")
