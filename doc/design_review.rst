@@ -564,9 +564,14 @@ B4 to its second part, as given in the table below.
        RUN, and a burst is entered only at a phase's rising edge.
      - The repair after unit 2: the brownout bench at every corner, rows
        brownout_both_on and brownout_excursion.
-     - Covered on the schematic. Both rows are met at every corner (stage
-       datasheet, sections 3.2 and 5.6). The run on the merged netlist
-       comes with unit 4.
+     - Partly covered on the schematic. After the release the stage waits
+       for a phase's rise, and no leg is left all-off with tank current.
+       brownout_both_on is met at every corner. brownout_excursion is met
+       at tt and ss_hot and missed at ff_cold (0.79 V), where the trip of
+       the dip to 0.9 V comes early in a pulse and the detector stops the
+       burst at once. It is listed in signoff/pending with the designs of
+       the trip that were tried (stage datasheet, sections 5.6 and 5.7).
+       The run on the merged netlist comes with unit 4.
    * - B2
      - EN falls at a phase edge instead of at the tank current's peak. With
        EN falling as a phase rises, the low side of the leg at VDD turned on

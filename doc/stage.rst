@@ -314,10 +314,11 @@ The benches are listed below.
      - a pre-run ramps VLOGIC from the corner's value to 0.8 V and back in
        400 us each with the stage idle and reads the detector's return and
        release; then transducer A is preloaded and driven while VLOGIC dips,
-       from PHB's rise in the first period, in 200 ns to 50 mV above the
-       return, to 30 mV below it and to 0.9 V, holds for 2 us and returns
-       in 200 ns; a fourth run holds EN low for 2 us from a quarter period
-       after that PHB rise
+       from a quarter period after PHA's rise in the first period, in 200 ns
+       to 50 mV above the return, to 30 mV below it and to 0.9 V, holds for
+       2 us and returns in 200 ns; a fourth run holds EN low for 2 us from
+       PHB's rise in the first period; each run ends a period after VLOGIC
+       or EN returns
      - return_v and release_v, then for each run both_on_ns, excursion_v and
        peak_vdd_current_ma over the whole run, and the detector's
        trip_delay_ns and release_delay_ns where it trips
@@ -387,9 +388,12 @@ the release to VLOGIC_OK rising through half of VDD.
 =========
 
 Every figure of this section is from ``signoff run signoff/bridge.toml`` on
-the schematic netlist of commit 17cc4f0, whose schematics and benches are
-the ones described here. The limits are the specification's and the project
-rows of section 4.
+the schematic netlist of commit 17cc4f0, whose schematics are the ones
+described here. The brownout bench was moved after that run (commit
+89bc653), and its table in section 5.6 is from ``signoff sim
+signoff/bridge.toml brownout --schematic`` on that commit, on the same
+schematics. The limits are the specification's and the project rows of
+section 4.
 
 5.1 Drive
 ---------
@@ -674,8 +678,9 @@ are read to about 0.05 V.
 5.6 Brown-out and restart
 -------------------------
 
-The brownout bench's figures are given below. The pre-run reads the
-detector's return and release with VLOGIC ramping at about 2.5 mV/us.
+The brownout bench's figures are given below, from its run on commit
+89bc653. The pre-run reads the detector's return and release with VLOGIC
+ramping at about 2.5 mV/us.
 
 .. list-table::
    :header-rows: 1
@@ -689,21 +694,21 @@ detector's return and release with VLOGIC ramping at about 2.5 mV/us.
      - 1.002 V, 1.083 V
      - 1.237 V, 1.315 V
    * - dip 50 mV above the return: excursion, peak VDD current
-     - 0.38 V, 279 mA
+     - 0.41 V, 276 mA
      - 0.23 V, 327 mA
-     - 0.60 V, 234 mA
+     - 0.60 V, 199 mA
    * - dip 30 mV below the return: excursion, peak VDD current
-     - 0.58 V, 1.51 A
-     - 0.51 V, 1.05 A
-     - 0.62 V, 2.10 A
-   * - dip to 0.9 V: excursion, peak VDD current
-     - 0.60 V, 1.47 A
-     - 0.45 V, 1.04 A
-     - 0.63 V, 2.08 A
-   * - EN low for 2 us: excursion, peak VDD current
-     - 0.56 V, 1.48 A
-     - 0.38 V, 1.03 A
+     - 0.45 V, 1.55 A
+     - 0.38 V, 1.06 A
      - 0.66 V, 2.08 A
+   * - dip to 0.9 V: excursion, peak VDD current
+     - 0.46 V, 1.53 A
+     - 0.43 V, 1.04 A
+     - 0.79 V, 2.07 A
+   * - EN low for 2 us: excursion, peak VDD current
+     - 0.56 V, 1.51 A
+     - 0.38 V, 1.03 A
+     - 0.66 V, 2.06 A
    * - trip delay, dip below and to 0.9 V
      - 717 ns, 261 ns
      - 1348 ns, 647 ns
@@ -724,13 +729,22 @@ the first commutation of a burst started from rest in section 8 (case B3),
 and no row holds them.
 
 The detector's trip clears RUN at once, at whatever phase it comes, because
-the shifters' states cannot be trusted once VLOGIC is low. Its excursion
-therefore depends on the phase of the trip, as an EN stop did before this
-unit's repair (section 5.7), while the bench's trips fall where they fall.
-The trip of the dip below the return lands 79 ns before PHB rises at tt, in
-the middle of the dead interval, and read 0.58 V to 0.71 V over the netlists
-of this unit's attempts. A trip at the start of a pulse at ff_cold would read
-about 0.8 V, the figure of an immediate stop there in the first design.
+the shifters' states cannot be trusted once VLOGIC is low, and the stop must
+not wait on the load to swing an output back. Its excursion therefore
+depends on the phase of the trip, as an EN stop did before this unit's
+repair (section 5.7). In the dip to 0.9 V at ff_cold the trip comes 42 ns
+after PHB rises, while the tank current still flows into VDD through high
+side B. The stop turns low side B on against VDD, and C0 drags OUTA 0.79 V
+below VSS, so the row brownout_excursion is missed at ff_cold and listed in
+signoff/pending. The same design read at most 0.66 V with the dips starting
+as PHB rises, a quarter period later. The dips were moved to their present
+start to keep both benches within their CPU budget, and the miss is kept.
+
+The brownout bench takes 67 CPU-s to 70 CPU-s and the end-of-burst bench
+29 CPU-s at each corner, 4.9 CPU-minutes in all at the three corners
+(``ngspice -b`` under /usr/bin/time on the run decks of signoff, three at a
+time on separate cores). With the dips starting as PHB rises and a quarter
+period more after them, the brownout bench took 70 CPU-s to 72 CPU-s.
 
 5.7 Design attempts
 -------------------
@@ -771,12 +785,36 @@ runs.
      - 0.32 V, 0.10 V, 0.56 V
      - 0.38 V to 0.66 V
 
-Two designs of the trip were tried as well and left out. Letting the trip
-wait while late raised the dip below the return to 0.69 V at tt, because a
-phase's rise flips LAST and the trip then comes against the leg that has
-swung up. Letting the trip end a pulse as EN does, with a backstop of about
-0.5 us to 1.6 us for shifters left stale by a collapsed VLOGIC, read 0.64 V at
-tt, and ngspice could not finish its run at ff_cold.
+The designs of the detector's trip are given in the next table, with the
+brownout bench's largest excursion for the dips starting as PHB rises in the
+first period (the bench of commit 17cc4f0) and a quarter period earlier (the
+present bench). The second and third rows are scratch netlists built on an
+earlier gating of this unit, before LAST was cleared by RUN and the output
+sense got its keepers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trip
+     - Dips as PHB rises
+     - Dips a quarter period earlier
+   * - clears RUN at once (this design)
+     - 0.66 V (ff_cold)
+     - 0.79 V (ff_cold, dip to 0.9 V)
+   * - waits while late, as a stop on EN does
+     - 0.69 V (tt)
+     - 0.63 V (ff_cold)
+   * - lets a running pulse end as a stop on EN does, with a backstop of
+       about 0.5 us to 1.6 us for shifters left stale by a collapsed VLOGIC
+     - 0.64 V (tt), and a run at ff_cold that ngspice could not finish
+     - 0.72 V (tt), and a run at ff_cold that ngspice could not finish
+
+The second design meets the row at both timings, but its trip waits on the
+outputs. With no transducer fitted an output left high in a dead interval is
+pulled back by nothing, so the forced state would not come, and the trip is
+the stage's safety state. A trip that waits while late still fires against
+a leg that has swung up once a phase's rise flips LAST, which gave its
+0.69 V. The first design is kept, and the row is listed with its figure.
 
 6 Faults
 ========
@@ -831,7 +869,8 @@ GNA reaches 0.5 V at 216.545 ns, 12.443 ns apart, which is the bench's
 12.4434 ns (tests/test_dead_time_reading.py).
 
 The detector's trip delay in the dip below the return at tt was read the
-same way from a cut of the run of section 5.6 (tests/cases/stage_measure).
+same way from a cut of the brownout run of commit 17cc4f0, with the dips
+starting as PHB rises (tests/cases/stage_measure).
 VLOGIC falls through the return, 1.13804 V, at 680.726 ns, and VLOGIC_OK
 through 2.5 V at 1397.442 ns, 716.716 ns apart, which is the bench's
 716.7157 ns (tests/test_trip_delay_reading.py).
@@ -944,7 +983,7 @@ holds either.
      - First period of the preloaded drive
    * - tt
      - 2.22 A
-     - 1.48 A
+     - 1.51 A
      - 123 mA
    * - ss_hot
      - 1.54 A
@@ -952,7 +991,7 @@ holds either.
      - 110 mA
    * - ff_cold
      - 2.98 A
-     - 2.08 A
+     - 2.06 A
      - 136 mA
 
 9 Not covered yet
@@ -968,6 +1007,13 @@ The following are open and listed in signoff/pending.
 * The crossings and the start from rest are run on the schematic; their
   reruns on the extracted stage come with unit 4.
 
-The detector's trip still ends a burst at once, at any phase (section 5.6).
-No bench places a trip at the phase where an immediate stop reads most, so
-that case is not run.
+* The row brownout_excursion is missed at ff_cold, where the trip of the dip
+  to 0.9 V comes early in a pulse (sections 5.6 and 5.7).
+
+A stop on EN that falls late in a dead interval waits for the output that
+swung up to come back below half of VDD. A running generator's next pulse
+brings it back, and so does the tank current, but with no transducer fitted
+and the phases stopped at that instant, nothing does, and the outputs are
+left floating. The generator ends a burst with EN and the phases falling
+together inside a pulse, where the stop never waits. No bench holds the case
+of an open load.
