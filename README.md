@@ -43,7 +43,7 @@ reports.
 | `make stage-parts` | the drive bench with the stage's supply split into groups: efficiency from their sum and the drivers' share against the sizing model, at the three corners | doc/sizing.rst, doc/stage.rst |
 | `make crossings` | the interface benches at the process-temperature crossings, and the ramp bench over 40 mismatch samples at each, judged by the interface rows (about 3 minutes on 8 cores) | doc/interface.rst |
 | `make crossings-stage` | the stage's drive and overlap benches at the same crossings, judged by the bridge rows (about 4 CPU-minutes) | build/crossings/bridge/report.txt |
-| `make from-rest` | efficiency, load power and first-period peak VDD current of the drive bench started from rest, periods 53 to 60, against the preloaded window at tt, ss_hot and ff_cold (about 15 CPU-minutes) | build/from_rest/report.txt |
+| `make from-rest` | efficiency, load power and first-period peak VDD current of the drive bench started from rest, periods 53 to 60, against the preloaded window at tt, ss_hot and ff_cold (about 19 CPU-minutes) | build/from_rest/report.txt |
 | `make burst-phases` | the end-of-burst bench with EN's first phase moved to 1/16, 1/2 and 9/16 of a period, so that with the CI bench EN falls at every sixteenth, at the three corners (about 5 CPU-minutes) | build/burst_phases, doc/stage.rst |
 | `python -m gainbridge.interface report` | the interface figures of the last sign-off run, as datasheet tables | doc/interface.rst |
 | `make proof` | the sizing proof, an ngspice sweep of finger count on three loads, in build/proof (about a minute on 8 cores) | doc/sizing.rst |
