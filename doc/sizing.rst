@@ -122,7 +122,12 @@ ff_cold`` on the stage schematic of commit 0ad0fc2.
      - 0.084 mW
 
 The measured share lies between 0.087 and 0.115, and the logic draws less
-than the model's 0.1 mW at every corner. The share also holds any difference
+than the model's 0.1 mW at every corner. A rerun of ``make stage-parts`` on
+the gating of the repair after unit 2 (commit 89bc653, with its burst state
+and output sense) gave shares of 0.103 (tt), 0.085 (ss_hot) and 0.109
+(ff_cold), and logic of 0.142 mW, 0.098 mW and 0.190 mW. The logic now
+exceeds the model's 0.1 mW at tt and ff_cold by at most 0.09 mW, about 0.02
+points of efficiency, and the model was not changed. The share also holds any difference
 between the model's C_G and the kit's gate charge, so it is not the taper
 alone. The same run sums the groups' energies into the efficiency, which
 agrees with the drive bench's within 0.002 points at every corner (second

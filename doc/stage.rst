@@ -859,8 +859,10 @@ interface) and VLOGIC, in ``make stage-parts`` at commit 0ad0fc2, on the
 gating of unit 2. The groups' energies summed to the drive bench's
 efficiency within 0.002 points at each corner, and the switches lost 6.8 mW
 (tt), 7.6 mW (ss_hot) and 6.3 mW (ff_cold). The same run gives the drivers'
-share against the sizing model (sizing report, section 2.1). It was not
-repeated on the present gating.
+share against the sizing model (sizing report, section 2.1). Its rerun on
+the schematics of commit 89bc653 summed the groups to the drive bench's
+efficiency within 0.0005 points at each corner, with the switches losing
+6.8 mW, 7.6 mW and 6.3 mW as before.
 
 The dead time of case 1, leg A at tt was read from the listed samples of the
 overlap table of the first delay cell's run (commit 55e345a) by linear
