@@ -8,8 +8,6 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from . import spice, stage, waveform
 
 DECKS   = (("from_rest", "build/benches/stage_drive_from_rest.spice"),
@@ -61,10 +59,11 @@ def first_peak_ma(folder):
     folder = Path(folder)
     table = waveform.read_table(folder / stage.DRIVE_TABLE, stage.DRIVE_COLUMNS)
     period = stage.read_params(folder / stage.DRIVE_PARAMS, stage.DRIVE_NAMES)["period"]
-    first = table["time"] <= period
     if table["time"][-1] < period:
         raise spice.SpiceError(f"the run in {folder} ends at {table['time'][-1]:g} s, inside its first period")
-    return 1000 * float(np.max(-table["i(vvdd)"][first]))
+    first = table["time"] <= period
+    peak, _ = stage.peak_current({column: values[first] for column, values in table.items()})
+    return 1000 * peak
 
 
 def run_job(job):
