@@ -606,8 +606,8 @@ B4 to its second part, as given in the table below.
        top cell, and a second fault (the starved pull-down) must fail
        gate_edge.
      - The second part of the repair after unit 2.
-     - Not covered yet; listed under the faults of the stage in
-       signoff/pending.
+     - Not covered yet; listed in signoff/pending as
+       gainbridge:fault:level_shifter_pull_down_starved.
 
 7 Findings of the review of the second phase
 ============================================

@@ -1018,4 +1018,4 @@ brings it back, and so does the tank current, but with no transducer fitted
 and the phases stopped at that instant, nothing does, and the outputs are
 left floating. The generator ends a burst with EN and the phases falling
 together inside a pulse, where the stop never waits. No bench holds the case
-of an open load.
+of an open load, and it is listed in signoff/pending.
