@@ -178,8 +178,14 @@ def shifter_overwrite(time, output, vlogic, half, start, stop, name, asked, figu
 # ---------------------------------------------------------------- shifter bench
 
 SHIFTER_TABLE = "shifter.data"
-SHIFTER_COLUMNS = ("v(vlogic)", "v(vdd)", "v(en)", "v(pha)", "v(phb)", "v(en_h)", "v(pha_h)", "v(phb_h)")
-PATHS = (("EN", "v(en)", "v(en_h)"), ("PHA", "v(pha)", "v(pha_h)"), ("PHB", "v(phb)", "v(phb_h)"))
+# Each path: its name, input, buffered output and level shifter instance. Latch node n of a shifter follows
+# its input and nb moves the other way (cells/level_shifter: M4 pulls n low while INB is high, M3 pulls nb).
+PATHS = (("EN", "v(en)", "v(en_h)", "xls_en"), ("PHA", "v(pha)", "v(pha_h)", "xls_pha"),
+         ("PHB", "v(phb)", "v(phb_h)", "xls_phb"))
+LATCH_NODES = (("n", False), ("nb", True))
+SHIFTER_COLUMNS = ("v(vlogic)", "v(vdd)", "v(en)", "v(pha)", "v(phb)", "v(en_h)", "v(pha_h)", "v(phb_h)",
+                   *[f"v(xdut.{shifter}.{node})" for *_, shifter in PATHS for node, _ in LATCH_NODES])
+OPPOSITE = {"rise": "fall", "fall": "rise"}
 
 
 def output_edge(time, output, vdd, middle, direction, start, stop):
@@ -199,11 +205,30 @@ def output_edge(time, output, vdd, middle, direction, start, stop):
     return after[0] - begin, False
 
 
-def shifter_figures(table, on_time_s):
-    """Delay and 10-90% edge of the output edge that follows each input edge.
+def follower_edge(time, values, vdd, instant, stop, direction, what, figures):
+    """Delay from an input edge to a node's middle crossing, and the node's 10-90% edge, in seconds.
 
-    An output that does not follow, or does not finish its edge, before the next input edge is printed with
-    its window as a lower bound and a note, so that the edge row fails."""
+    A node that does not follow, or does not finish its edge, before the next input edge is printed with its
+    window as a lower bound and a note, so that the edge row fails."""
+    middle = last_crossing(time, values, vdd / 2, direction, instant, stop, f"{what} after its input's {direction}",
+                           figures)
+    if middle is None:
+        figures.note(f"{what} did not follow its input's {direction} before the next input edge; "
+                     "delay and edge are printed as that time")
+        return stop - instant, stop - instant
+    edge, bounded = output_edge(time, values, vdd, middle, direction, instant, stop)
+    if bounded:
+        figures.note(f"{what} did not pass 10% and 90% of VDD on its {direction} before the next "
+                     "input edge; the edge is printed as the time it had")
+    return middle - instant, edge
+
+
+def shifter_figures(table, on_time_s):
+    """Delay and 10-90% edge of each shifter output, and the edges of both latch nodes, after each input edge.
+
+    Output edges come first, EN, PHA and PHB each in the order of their input edges; then the latch nodes n and
+    nb of the EN, PHA and PHB shifters after each input edge. edge_ns holds the outputs only, latch_edge_ns the
+    latch nodes, and edge_pct all of them over the on-time."""
     if not on_time_s > 0:
         raise ValueError(f"the on-time must be positive, not {on_time_s!r}")
     time = table["time"]
@@ -212,29 +237,29 @@ def shifter_figures(table, on_time_s):
     if vlogic <= 0 or vdd <= 0:
         raise SpiceError(f"the shifter bench's supplies read {vlogic:g} V and {vdd:g} V")
     figures = Figures()
-    for name, source, target in PATHS:
+    windows = {}
+    for name, source, _, _ in PATHS:
         edges = sorted([(instant, "rise") for instant in waveform.crossings(time, table[source], vlogic / 2, "rise")]
                        + [(instant, "fall") for instant in waveform.crossings(time, table[source], vlogic / 2, "fall")])
         if not any(direction == "rise" for _, direction in edges) or \
                 not any(direction == "fall" for _, direction in edges):
             raise SpiceError(f"input {name} of the shifter bench does not both rise and fall")
-        for index, (instant, direction) in enumerate(edges):
-            stop = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
-            middle = last_crossing(time, table[target], vdd / 2, direction, instant, stop,
-                                   f"{name}_H after its input's {direction}", figures)
-            if middle is None:
-                figures.note(f"{name}_H did not follow its input's {direction} before the next input edge; "
-                             "delay and edge are printed as that time")
-                delay, edge = stop - instant, stop - instant
-            else:
-                delay = middle - instant
-                edge, bounded = output_edge(time, table[target], vdd, middle, direction, instant, stop)
-                if bounded:
-                    figures.note(f"{name}_H did not pass 10% and 90% of VDD on its {direction} before the next "
-                                 "input edge; the edge is printed as the time it had")
+        windows[name] = [(instant, edges[index + 1][0] if index + 1 < len(edges) else time[-1], direction)
+                         for index, (instant, direction) in enumerate(edges)]
+    for name, _, target, _ in PATHS:
+        for instant, stop, direction in windows[name]:
+            delay, edge = follower_edge(time, table[target], vdd, instant, stop, direction, f"{name}_H", figures)
             figures.add("delay_ns", 1e9 * delay)
             figures.add("edge_ns", 1e9 * edge)
             figures.add("edge_pct", 100 * edge / on_time_s)
+    for name, _, _, shifter in PATHS:
+        for instant, stop, direction in windows[name]:
+            for node, inverted in LATCH_NODES:
+                moves = OPPOSITE[direction] if inverted else direction
+                _, edge = follower_edge(time, table[f"v(xdut.{shifter}.{node})"], vdd, instant, stop, moves,
+                                        f"{shifter}.{node}", figures)
+                figures.add("latch_edge_ns", 1e9 * edge)
+                figures.add("edge_pct", 100 * edge / on_time_s)
     return figures
 
 
@@ -254,8 +279,10 @@ RAMP_REPORT = (("release_v", "Release (V)", min, max, "{:.3f}"), ("return_v", "R
                ("overwrite_v", "Highest overwrite (V)", max, max, "{:.3f}"),
                ("overwrite_margin_mv", "Least margin (mV)", min, min, "{:.0f}"),
                ("bias_ua", "Bias (uA)", min, max, "{:.3f}"))
-SHIFTER_REPORT = (("delay_ns", "Delay (ns)", min, max, "{:.2f}"), ("edge_ns", "Edge (ns)", min, max, "{:.2f}"),
-                  ("edge_pct", "Edge (% of on-time)", max, max, "{:.3f}"))
+SHIFTER_REPORT = (("delay_ns", "Delay (ns)", min, max, "{:.2f}"),
+                  ("edge_ns", "Output edge (ns)", min, max, "{:.2f}"),
+                  ("latch_edge_ns", "Latch-node edge (ns)", min, max, "{:.2f}"),
+                  ("edge_pct", "Slowest edge (% of on-time)", max, max, "{:.3f}"))
 
 
 def read_log(path):

@@ -20,10 +20,13 @@ from .spice import SpiceError, figure_value
 DRIVE_TABLE     = "drive.data"
 DRIVE_PRE_TABLE = "drive_pre.data"
 DRIVE_PARAMS    = "drive_params.txt"
+# Latch nodes n and nb of the interface's level shifters, whose edges the buffered outputs hide
+LATCHES_RUN = ("xif.xls_pha.n", "xif.xls_pha.nb", "xif.xls_phb.n", "xif.xls_phb.nb")
+LATCHES_PRE = ("xif.xls_en.n", "xif.xls_en.nb")
 DRIVE_COLUMNS   = ("v(vdd)", "v(vlogic)", "i(vvdd)", "i(vvlogic)", "v(pha)", "v(phb)", "v(outa)", "v(outb)", "v(s2)",
                    "v(x)", "i(ls)", "v(xdut.gpa)", "v(xdut.gna)", "v(xdut.gpb)", "v(xdut.gnb)", "v(xdut.pha_h)",
-                   "v(xdut.phb_h)")
-DRIVE_PRE_COLUMNS = ("v(vdd)", "v(en)", "v(xdut.en_h)")
+                   "v(xdut.phb_h)", *[f"v(xdut.{node})" for node in LATCHES_RUN])
+DRIVE_PRE_COLUMNS = ("v(vdd)", "v(en)", "v(xdut.en_h)", *[f"v(xdut.{node})" for node in LATCHES_PRE])
 DRIVE_NAMES     = ("period", "on_time", "first_period", "last_period", "rs_load", "ls_load", "cs_load", "c0_load",
                    "shift")
 
@@ -326,11 +329,14 @@ def drive_figures(table, pre, params):
     figures.add("supply_power_mw", 1000 * e_supply / length)
     figures.add("vlogic_power_uw", 1e6 * e_vlogic / length)
 
-    # gate and shifter edges over one period, a quarter period before the last, EN_H in the first run
+    # gate and shifter edges, with the shifters' latch nodes, over one period a quarter period before the last;
+    # the EN shifter's in the first run
     e_start, e_stop = t_last - EDGE_LEAD * period, t_stop - EDGE_LEAD * period
-    signals = [(name, time, gate(table, name), vdd, e_start, e_stop) for name in (*GATES, "pha_h", "phb_h")]
-    signals.append(("en_h", pre["time"], pre["v(xdut.en_h)"], supply_of(pre, "drive bench's first run"),
-                    pre["time"][0], pre["time"][-1]))
+    signals = [(name, time, gate(table, name), vdd, e_start, e_stop)
+               for name in (*GATES, "pha_h", "phb_h", *LATCHES_RUN)]
+    pre_vdd = supply_of(pre, "drive bench's first run")
+    signals += [(name, pre["time"], gate(pre, name), pre_vdd, pre["time"][0], pre["time"][-1])
+                for name in ("en_h", *LATCHES_PRE)]
     for name, signal_time, values, supply, start, stop in signals:
         rise = edge_time(signal_time, values, supply, "rise", start, stop, name, figures)
         fall = edge_time(signal_time, values, supply, "fall", start, stop, name, figures)

@@ -98,7 +98,7 @@ def write_run(folder, pulses, stop=3e-6):
     rows = []
     for instant in times:
         current = sum(amps for at, amps in pulses if instant == at)
-        values = [5.0, 1.8, -current] + [0.0] * 14
+        values = [5.0, 1.8, -current] + [0.0] * (len(stage.DRIVE_COLUMNS) - 3)
         rows.append(" ".join(f"{value:.9e}" for value in [instant, *values]))
     (folder / stage.DRIVE_TABLE).write_text(" ".join(["time", *stage.DRIVE_COLUMNS]) + "\n" + "\n".join(rows) + "\n")
     (folder / stage.DRIVE_PARAMS).write_text("\n".join(f"{name} = {value}" for name, value in

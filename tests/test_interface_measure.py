@@ -18,6 +18,10 @@ ON_TIME_S = 200e-9
 VOLTS     = 1e-3
 NANO      = 1e-3
 
+# output edges of EN, PHA and PHB, then latch nodes n and nb of each shifter after each input edge
+OUTPUT_EDGES_NS = [4.0, 2.0, 2.4, 3.2, 1.6, 4.8]
+LATCH_EDGES_NS  = [4.0, 6.0, 2.0, 3.0, 3.0, 2.0, 4.0, 5.0, 2.0, 4.0, 6.0, 3.0]
+
 OVERWRITES_FIRST  = {"EN": 0.90, "PHA": 0.95, "PHB": 1.00}
 OVERWRITES_SECOND = {"EN": 0.85, "PHA": 0.92, "PHB": 1.02}
 
@@ -235,9 +239,47 @@ def test_shifter_hand_values(shifter_folder):
     table = waveform.read_table(shifter_folder / interface.SHIFTER_TABLE, interface.SHIFTER_COLUMNS)
     figures = interface.shifter_figures(table, ON_TIME_S)
     assert figures.get("delay_ns") == pytest.approx([3.0, 2.0, 1.5, 2.5, 2.0, 4.0], abs=NANO)
-    assert figures.get("edge_ns") == pytest.approx([4.0, 2.0, 2.4, 3.2, 1.6, 4.8], abs=NANO)
-    assert figures.get("edge_pct") == pytest.approx([2.0, 1.0, 1.2, 1.6, 0.8, 2.4], abs=0.01)
+    assert figures.get("edge_ns") == pytest.approx(OUTPUT_EDGES_NS, abs=NANO)
+    assert figures.get("latch_edge_ns") == pytest.approx(LATCH_EDGES_NS, abs=NANO)
+    assert figures.get("edge_pct") == pytest.approx([100 * edge / 200 for edge in OUTPUT_EDGES_NS + LATCH_EDGES_NS],
+                                                    abs=0.01)
     assert figures.notes == []
+
+
+# The PHA shifter's latch node n against its buffered output, each slower than every other edge, in both
+# orders; the edge row reads the largest edge_pct wherever it is. The ramps start 1 ns after PHA's crossing.
+@pytest.mark.parametrize("latch_ramp, output_ramp, slowest", [
+    ("40n", "30n", 32.0),
+    ("30n", "40n", 32.0),
+])
+def test_latch_node_edge_in_both_orders(tmp_path, latch_ramp, output_ramp, slowest):
+    delay = f"{float(output_ramp[:-1]) / 2 + 1:g}n"
+    figures = shifter(tmp_path, lpha_n_up=latch_ramp, pha_rise_ramp=output_ramp, pha_rise=delay)
+    latch, output = 0.8 * float(latch_ramp[:-1]), 0.8 * float(output_ramp[:-1])
+    assert figures.get("edge_ns")[2] == pytest.approx(output, abs=NANO)
+    assert figures.get("latch_edge_ns")[4] == pytest.approx(latch, abs=NANO)
+    assert max(figures.get("edge_pct")) == pytest.approx(100 * slowest / 200, abs=0.01)
+
+
+def test_latch_node_that_never_flips_is_printed_as_its_window(tmp_path):
+    # nb of the PHB shifter stays above half of VDD from PHB's rise (800.25 ns) to its fall (1160.25 ns)
+    figures = shifter(tmp_path, lphb_nb_swing=0.4)
+    assert figures.get("latch_edge_ns")[9] == pytest.approx(360.0, abs=NANO)
+    assert max(figures.get("edge_pct")) == pytest.approx(180.0, abs=0.01)
+    assert any("xls_phb.nb did not follow its input's rise" in note for note in figures.notes)
+
+
+@pytest.mark.parametrize("column", ["v(xdut.xls_en.n)", "v(xdut.xls_phb.nb)"])
+def test_table_without_a_latch_node_fails(shifter_folder, tmp_path, capsys, column):
+    lines = [line.split() for line in (shifter_folder / interface.SHIFTER_TABLE).read_text().splitlines()]
+    index = lines[0].index(column)
+    (tmp_path / interface.SHIFTER_TABLE).write_text(
+        "".join(" ".join(words[:index] + words[index + 1:]) + "\n" for words in lines))
+    with pytest.raises(spice.SpiceError, match="has the columns"):
+        interface.shifter_figures(waveform.read_table(tmp_path / interface.SHIFTER_TABLE, interface.SHIFTER_COLUMNS),
+                                  ON_TIME_S)
+    assert interface.main(["shifter", "--folder", str(tmp_path)]) == 2
+    assert "error:" in capsys.readouterr().err
 
 
 # An edge that never passes its far level is printed as the time it had: from its 10% point (101.31 ns at a

@@ -144,8 +144,11 @@ def test_shifter_figures_match_ngspice_measures(tmp_path, tt):
         "meas tran fall_delay trig v(pha) val={half_vlogic} fall=1 targ v(pha_h) val={half_vdd} fall=1",
         "meas tran rise_edge trig v(pha_h) val={low} rise=1 targ v(pha_h) val={high} rise=1",
         "meas tran fall_edge trig v(pha_h) val={high} fall=1 targ v(pha_h) val={low} fall=1",
+        "meas tran n_edge trig v(xdut.xls_pha.n) val={low} rise=1 targ v(xdut.xls_pha.n) val={high} rise=1",
+        "meas tran nb_edge trig v(xdut.xls_pha.nb) val={high} fall=1 targ v(xdut.xls_pha.nb) val={low} fall=1",
         'echo "rise_delay_s = $&rise_delay"', 'echo "fall_delay_s = $&fall_delay"',
         'echo "rise_edge_s = $&rise_edge"', 'echo "fall_edge_s = $&fall_edge"',
+        'echo "n_edge_s = $&n_edge"', 'echo "nb_edge_s = $&nb_edge"',
         "rusage all"]).format(half_vlogic=0.9, half_vdd=2.5, low=0.5, high=4.5)
     text = Path("build/benches/interface_shifter.spice").read_text()
     assert text.count("rusage all") == 1
@@ -160,3 +163,9 @@ def test_shifter_figures_match_ngspice_measures(tmp_path, tt):
     assert delays == pytest.approx([1e9 * run.figures["rise_delay_s"], 1e9 * run.figures["fall_delay_s"]], rel=0.02)
     assert edges == pytest.approx([1e9 * run.figures["rise_edge_s"], 1e9 * run.figures["fall_edge_s"]], rel=0.02)
     assert delays[1] > 1.5 * delays[0]
+
+    # PHA's rise lifts the PHA shifter's latch node n through its pfet and pulls nb down through M3, the fifth
+    # and sixth latch edges printed; the pfet's edge is more than twice the nfet's
+    latches = figures.get("latch_edge_ns")[4:6]
+    assert latches == pytest.approx([1e9 * run.figures["n_edge_s"], 1e9 * run.figures["nb_edge_s"]], rel=0.02)
+    assert latches[0] > 2 * latches[1]

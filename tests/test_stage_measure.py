@@ -15,8 +15,12 @@ CASES = Path("tests/cases/stage_measure")
 REL   = 0.01
 
 ON_TIME_NS  = 350.0
+# (rise, fall) of each signal in the order the reader prints them
 EDGES_NS    = {"gpa": (16.0, 8.0), "gna": (4.0, 12.0), "gpb": (6.0, 10.0), "gnb": (20.0, 8.0),
-               "pha_h": (2.0, 4.0), "phb_h": (4.0, 2.0), "en_h": (6.0, 3.0)}
+               "pha_h": (2.0, 4.0), "phb_h": (4.0, 2.0),
+               "xif.xls_pha.n": (4.0, 2.0), "xif.xls_pha.nb": (3.0, 5.0),
+               "xif.xls_phb.n": (6.0, 4.0), "xif.xls_phb.nb": (2.0, 8.0),
+               "en_h": (6.0, 3.0), "xif.xls_en.n": (2.0, 4.0), "xif.xls_en.nb": (3.0, 5.0)}
 VDS_V       = [0.5, 0.6, 0.7, 0.8]
 LOAD_UJ     = 0.648
 SUPPLY_UJ   = 1.503
@@ -233,9 +237,39 @@ def test_edge_at_a_whole_period_is_read_whole(tmp_path):
     assert not any("does not finish" in note for note in found.notes)
 
 
+# A latch node slower than every gate and output, and the PHA output slower than its latch node, in both
+# orders: the row's figure is the slowest edge wherever it is.
+@pytest.mark.parametrize("changes, slowest, named", [
+    ({"lpha_n_rise": "40n", "pha_rise": "30n"}, 32.0, "gate_edge xif.xls_pha.n rise 32 ns"),
+    ({"lpha_n_rise": "30n", "pha_rise": "40n"}, 32.0, "gate_edge pha_h rise 32 ns"),
+    ({"len_nb_fall": "50n", "en_fall": "45n"}, 40.0, "gate_edge xif.xls_en.nb rise 3 ns, fall 40 ns"),
+    ({"len_nb_fall": "45n", "en_fall": "50n"}, 40.0, "gate_edge en_h rise 6 ns, fall 40 ns"),
+])
+def test_latch_node_edges_in_both_orders(tmp_path, changes, slowest, named):
+    found = figures("drive", "drive.sp", tmp_path, **changes)
+    assert max(found.get("gate_edge_ns")) == pytest.approx(slowest, rel=REL)
+    assert max(found.get("gate_edge_pct")) == pytest.approx(100 * slowest / ON_TIME_NS, rel=REL)
+    assert any(note.startswith(named) for note in found.notes)
+
+
+@pytest.mark.parametrize("table, column", [
+    (stage.DRIVE_TABLE, "v(xdut.xif.xls_phb.nb)"),
+    (stage.DRIVE_PRE_TABLE, "v(xdut.xif.xls_en.n)"),
+])
+def test_table_without_a_latch_node_fails(drive_folder, tmp_path, capsys, table, column):
+    def drop(text):
+        lines = [line.split() for line in text.splitlines()]
+        index = lines[0].index(column)
+        return "".join(" ".join(words[:index] + words[index + 1:]) + "\n" for words in lines)
+    copy_folder(drive_folder, tmp_path, table, drop)
+    with pytest.raises(spice.SpiceError, match="has the columns"):
+        stage.bench_figures("drive", tmp_path)
+    main_fails("drive", tmp_path, capsys, "error:")
+
+
 def test_signal_without_an_edge_fails(drive_folder, tmp_path, capsys):
     lines = (drive_folder / stage.DRIVE_PRE_TABLE).read_text().splitlines()
-    flat = [lines[0]] + [" ".join(line.split()[:3] + ["0.0"]) for line in lines[1:]]
+    flat = [lines[0]] + [" ".join(line.split()[:3] + ["0.0"] + line.split()[4:]) for line in lines[1:]]
     for name in (stage.DRIVE_TABLE, stage.DRIVE_PARAMS):
         shutil.copy(drive_folder / name, tmp_path / name)
     (tmp_path / stage.DRIVE_PRE_TABLE).write_text("\n".join(flat) + "\n")
@@ -639,8 +673,8 @@ def test_main_prints_every_figure(drive_folder, capsys):
         if not line.startswith("note:"):
             name, value = line.split(" = ")
             printed.setdefault(name, []).append(float(value))
-    assert len(printed["gate_edge_pct"]) == 14
-    assert len(printed["gate_edge_ns"]) == 14
+    assert len(printed["gate_edge_pct"]) == 2 * len(EDGES_NS)
+    assert len(printed["gate_edge_ns"]) == 2 * len(EDGES_NS)
     assert len(printed["turn_on_vds_v"]) == 4
     assert printed["efficiency_pct"] == pytest.approx([100 * LOAD_UJ / (SUPPLY_UJ - STORED_UJ)], rel=REL)
 

@@ -48,6 +48,6 @@ C {code_shown.sym} 300 -400 0 0 {name=control only_toplevel=false value=".contro
 set wr_singlescale
 set wr_vecnames
 tran 0.1n 1400n
-wrdata shifter.data v(vlogic) v(vdd) v(en) v(pha) v(phb) v(en_h) v(pha_h) v(phb_h)
+wrdata shifter.data v(vlogic) v(vdd) v(en) v(pha) v(phb) v(en_h) v(pha_h) v(phb_h) v(xdut.xls_en.n) v(xdut.xls_en.nb) v(xdut.xls_pha.n) v(xdut.xls_pha.nb) v(xdut.xls_phb.n) v(xdut.xls_phb.nb)
 rusage all
 .endc"}
