@@ -85,7 +85,11 @@ them, are given in the table below.
        at ss_hot, because the shifter's outputs are buffered and the cut
        pull-downs still beat the cross-coupled pfets by far (stage
        datasheet, section 6). The fault is listed as
-       bridge:faults:level_shifter_pull_down_shrunk.
+       bridge:faults:level_shifter_pull_down_shrunk. Since commit 1cf22e8
+       the figure also reads both latch nodes of each shifter, where the
+       shrunk fault's slowest edge is 1.90 ns (0.53%), still missed, and a
+       second fault with the pull-downs starved to 0.42/0.7 um is caught at
+       3.04% (case B4).
    * - R3
      - Extraction with "c" leaves out the power-path metal. A layout whose
        straps add 1 Ω costs 5.4 mW at ss_hot and falls to about 94.5%,
@@ -415,11 +419,12 @@ is marked covered only where its test or run has been done in full.
        and all four are rerun on the merged netlist at closure.
      - signoff's faults check in each of those units, each patched copy run
        at the three corners first.
-     - Partly covered. The three schematic faults are [[fault]] entries of
+     - Partly covered. The four schematic faults are [[fault]] entries of
        signoff/bridge.toml, each run at the three corners by signoff's faults
        check. The halved fingers fail efficiency_guaranteed (94.10% at
        ss_hot) and the bypassed delay fails dead_time (0.68 ns at ff_cold);
-       the shrunk pull-down is not caught (R2). The gate-strap via fault
+       the shrunk pull-down is not caught (R2). The starved pull-down of
+       case B4 fails gate_edge (3.04% at ss_hot). The gate-strap via fault
        comes with the layout, and the reruns on the merged netlist at
        closure.
    * - S5
@@ -605,9 +610,15 @@ B4 to its second part, as given in the table below.
      - The shifters' edge figures print both latch nodes, labelled in the
        top cell, and a second fault (the starved pull-down) must fail
        gate_edge.
-     - The second part of the repair after unit 2.
-     - Not covered yet; listed in signoff/pending as
-       gainbridge:fault:level_shifter_pull_down_starved.
+     - The second part of the repair after unit 2: the gate_edge and
+       shifter_edge figures read both latch nodes of each shifter, and the
+       fault level_shifter_pull_down_starved runs on every CI.
+     - Covered on the schematic. The healthy latch nodes are met at every
+       corner, temperature, sample and crossing, at 0.70% or less of the
+       on-time (2.51 ns at ss_hot), and the starved fault fails gate_edge
+       at ss_hot with 3.04% (stage datasheet, section 6; interface
+       datasheet, section 5). The shrunk fault stays listed. The labels in
+       the top cell come with unit 3.
 
 7 Findings of the review of the second phase
 ============================================

@@ -112,7 +112,9 @@ The interface holds 71 devices.
 The pull-downs see only VLOGIC on their gates, so they are wide, and the
 cross-coupled pfets, which see all of VDD, are narrow and long. The shifter
 draws no static current. Its outputs are buffered by an inverter on each side,
-so the output edges do not depend on the slow rise of the latch node.
+so the output edges do not depend on the slow rise of the latch node. A weak
+pull-down slows the latch nodes long before it slows the outputs, so the
+edge rows read the latch nodes n and nb as well (section 5).
 
 3.2 VLOGIC-absent detector
 --------------------------
@@ -180,8 +182,10 @@ nothing to measure, and the run fails.
 The shifter bench holds VLOGIC at the corner's value, toggles EN, PHA and PHB
 with 0.5 ns edges, and loads each output with 20 fF. It prints the delay from
 each input edge to the output edge, both at half their supply, and the 10% to
-90% edge of each output, in ns and as a share of the on-time of transducer A
-(D/f = 360.8 ns at the ideal operating point).
+90% edge of each output (edge_ns) and of both latch nodes of each shifter
+(latch_edge_ns). Node n moves with the shifter's input and nb against it.
+edge_pct gives every one of these edges as a share of the on-time of
+transducer A (D/f = 360.8 ns at the ideal operating point).
 
 The project rows of the interface are given in the table below. Each runs at
 the three corners of the specification, at −40 °C, 27 °C and 125 °C at each
@@ -320,58 +324,116 @@ The largest departure from the EN-low state is 1.6 mV, at tt and 27 °C, and
 1.3 mV over the samples. The bias is at most 0.355 uA, at ff_cold and
 −40 °C, and 0.275 uA and 0.253 uA at ff and 5.5 V at 27 °C and 125 °C.
 
-The figures of the shifter bench are given in the next table, from the same
-run. Each range covers the rising and falling edges of EN_H, PHA_H and PHB_H.
-The EN path is the slowest, because it passes the NAND and the EN_H inverter
-after its shifter.
+The figures of the shifter bench are given in the next table, from
+``signoff sim signoff/bridge.toml shifter --schematic`` at commit 1cf22e8,
+which added the latch nodes. Each range covers the rising and falling edges
+of EN_H, PHA_H and PHB_H, or of the six latch nodes. The EN path has the
+longest delay, because it passes the NAND and the EN_H inverter after its
+shifter. The slowest edge of every run is a latch node's rise through its
+0.42/2 pfet.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Delay (ns)
-     - Edge (ns)
-     - Largest edge (% of on-time)
+     - Output edge (ns)
+     - Latch-node edge (ns)
+     - Slowest edge (% of on-time)
    * - tt, −40 °C
      - 1.08 to 2.19
      - 0.22 to 0.46
-     - 0.127
+     - 0.29 to 1.31
+     - 0.363
    * - tt, 27 °C
      - 1.12 to 2.41
      - 0.25 to 0.56
-     - 0.156
+     - 0.29 to 1.61
+     - 0.446
    * - tt, 125 °C
      - 1.15 to 2.70
      - 0.30 to 0.74
-     - 0.204
+     - 0.32 to 2.01
+     - 0.556
    * - ss_hot, −40 °C
      - 1.71 to 3.13
      - 0.24 to 0.50
-     - 0.140
+     - 0.50 to 1.62
+     - 0.450
    * - ss_hot, 27 °C
      - 1.65 to 3.27
      - 0.27 to 0.64
-     - 0.176
+     - 0.45 to 1.98
+     - 0.550
    * - ss_hot, 125 °C
      - 1.60 to 3.52
      - 0.34 to 0.83
-     - 0.229
+     - 0.42 to 2.47
+     - 0.683
    * - ff_cold, −40 °C
      - 0.81 to 1.71
      - 0.19 to 0.42
-     - 0.117
+     - 0.22 to 1.11
+     - 0.307
    * - ff_cold, 27 °C
      - 0.84 to 1.92
      - 0.23 to 0.51
-     - 0.141
+     - 0.24 to 1.35
+     - 0.374
    * - ff_cold, 125 °C
      - 0.90 to 2.20
      - 0.26 to 0.65
-     - 0.181
+     - 0.26 to 1.68
+     - 0.465
    * - tt, 40 samples
      - 1.08 to 2.46
      - 0.25 to 0.58
-     - 0.160
+     - 0.29 to 1.63
+     - 0.452
+
+The starved pull-down fault of the stage (both pull-downs of every shifter
+as single 0.42/0.7 um devices, doc/stage.rst section 6) was run on the same
+bench from a patched copy of commit 1cf22e8. Its figures are given below.
+At ss_hot's supplies and −40 °C the latch-node edges that finish take up
+to 354 ns, and the nodes of the EN and PHB shifters, with EN_H and PHB_H,
+do not follow their inputs' falls before the next input edge, so those
+edges are printed as their windows. The row shifter_edge fails at the three temperatures of
+ss_hot, and shifter_edge_mismatch is met at 1.93%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Output edge (ns)
+     - Latch-node edge (ns)
+     - Slowest edge (% of on-time)
+   * - tt, 27 °C
+     - 0.25 to 1.48
+     - 2.61 to 5.33
+     - 1.48
+   * - ss_hot, −40 °C
+     - 0.27 to 240
+     - 10.5 to 354
+     - 98.1
+   * - ss_hot, 27 °C
+     - 0.27 to 1.40
+     - 5.75 to 22.2
+     - 6.14
+   * - ss_hot, 125 °C
+     - 0.34 to 1.99
+     - 4.91 to 11.0
+     - 3.04
+   * - ff_cold, −40 °C
+     - 0.20 to 0.77
+     - 1.62 to 2.96
+     - 0.819
+   * - tt, 40 samples
+     - 0.25 to 1.57
+     - 2.36 to 6.97
+     - 1.93
+
+The shrunk pull-down fault (1/0.5 um) is not slower than the design at the
+latch nodes (doc/stage.rst, section 6).
 
 6 Crossings
 ===========
@@ -384,7 +446,7 @@ because its release row has a window. The plain runs are judged by every
 interface row without samples, and the samples by the sampled rows of the
 ramp bench. A sample outside a row fails the target. The shifter bench is not
 sampled there, because its only row is a ceiling of 2%, and the crossings
-meet it at 0.212% or less.
+meet it at 0.614% or less.
 
 The crossings are those of the architecture (ss at 4.5 V and −40 °C, ff at
 4.5 V and 125 °C, and sf and fs at 5.5 V and −40 °C) and sf at 4.5 V and
@@ -395,7 +457,9 @@ crossings of passives against transistors give the same figures as the
 transistor crossings and are not run apart.
 
 The plain runs at commit 925feb7 are given in the table below, each the
-figure nearest its limit. Every crossing meets every row.
+figure nearest its limit, and the edge from the rerun at commit 1cf22e8,
+which reads the latch nodes as well and repeats the other figures. Every
+crossing meets every row, and each slowest edge is a latch node's.
 
 .. list-table::
    :header-rows: 1
@@ -411,31 +475,31 @@ figure nearest its limit. Every crossing meets every row.
      - 68
      - 300
      - 0.185
-     - 0.140
+     - 0.450
    * - ff, 4.5 V, 125 °C
      - 1.071
      - 87
      - 500
      - 0.167
-     - 0.198
+     - 0.554
    * - sf, 5.5 V, −40 °C
      - 1.267
      - 79
      - 355
      - 0.308
-     - 0.128
+     - 0.349
    * - fs, 5.5 V, −40 °C
      - 1.377
      - 79
      - 382
      - 0.334
-     - 0.131
+     - 0.349
    * - sf, 4.5 V, 125 °C
      - 1.022
      - 86
      - 482
      - 0.176
-     - 0.212
+     - 0.614
 
 The samples of the same run are given in the next table. Every sample meets
 every sampled row (0 of 50 row checks missed). The release of every sample
@@ -533,6 +597,10 @@ both benches at tt against a second simulation or ngspice's own measures.
 * The delays and edges of PHA_H are compared with ngspice's measures on the
   same run, within 2%. The rising and falling delays differ by more than a
   factor of 1.5, so a swapped edge fails.
+* The edges of the PHA shifter's latch nodes after PHA's rise (n rising, nb
+  falling) are compared with ngspice's measures on the same run, within 2%.
+  The rise through the pfet takes more than twice the fall, so a swapped node
+  or sense fails.
 
 The measurement code itself is tested on synthetic PWL decks with known values
 in tests/test_interface_measure.py, and the crossings' verdicts over samples in
@@ -544,7 +612,9 @@ tests/test_crossings.py.
 The cells have no layout, so no figure here includes wiring. The interface is
 not yet connected to the gating and drivers of the stage, so the ramp bench
 judges EN_H and ENB_H and not the stage's outputs, and the shifter bench loads
-each output with 20 fF in place of the gating logic. A VDD ramp with VLOGIC
+each output with 20 fF in place of the gating logic. The latch nodes are read
+on the schematic only, and the top layout must label them on metal so that
+the extracted stage can be probed there. A VDD ramp with VLOGIC
 present was not simulated (case T1 of the design review, with the sequencing
 row of the stage). The crossings and their samples were run on the schematic
 only, and their rerun on the extracted interface comes with the closure of the

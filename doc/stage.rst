@@ -283,8 +283,9 @@ The benches are listed below.
        falling to GPA rising at the corner, then transducer A is preloaded at
        PHA's rise plus that delay and driven for periods 1 to 8
      - efficiency_pct, load_power_mw and settle_pct over periods 5 to 8,
-       gate_edge_pct of both edges of the four gates and of PHA_H, PHB_H and
-       EN_H, turn_on_vds_v of each switch, gate_delay_ns
+       gate_edge_pct of both edges of the four gates, of PHA_H, PHB_H and
+       EN_H, and of the latch nodes n and nb of the three level shifters,
+       turn_on_vds_v of each switch, gate_delay_ns
    * - drive_b
      - the same with transducer B at its own point (1007.09 kHz,
        D = 0.3055)
@@ -399,8 +400,12 @@ section 4.
 ---------
 
 The drive bench's figures at the three corners are given below. The gate
-edge is the slowest of the four switch gates, and the shifter edge the
-slowest of PHA_H, PHB_H and EN_H.
+edge is the slowest of the four switch gates, the shifter edge the slowest
+of PHA_H, PHB_H and EN_H, and the latch-node edge the slowest of the nodes n
+and nb of the three level shifters. The gate_edge row holds all three. The
+latch nodes were added to the bench at commit 1cf22e8, and their edges are
+from ``signoff run signoff/bridge.toml`` on that commit, which gives the
+other figures of transducer A as in the table.
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +445,11 @@ slowest of PHA_H, PHB_H and EN_H.
      - 0.22 (0.80)
      - 0.33 (1.20)
      - 0.17 (0.60)
+   * - latch-node edge, % of on-time (ns)
+     - at most 2
+     - 0.46 (1.64)
+     - 0.70 (2.51)
+     - 0.31 (1.13)
    * - turn_on_vds_v, high sides
      -
      - 0.21
@@ -478,6 +488,11 @@ pulse enters a burst, so it holds the setting of RUN as well as the
 interlock's dead time. The burst state and the output sense load PHA_H and
 PHB_H, which adds 0.1 ns to the turn-off delay. Against the gating of unit 2
 (commit 0ad0fc2) the efficiency is 0.01 to 0.02 points lower.
+
+The slowest latch-node edge is the rise of a node pulled up by its 0.42/2
+cross-coupled pfet, 1.1 ns to 2.5 ns, while the pull-downs bring the other
+node low in 0.22 ns to 0.50 ns. The output inverters regenerate the slow
+rise, which is why the buffered edges stay near 1 ns.
 
 5.2 Dead time and overlap current
 ---------------------------------
@@ -819,10 +834,12 @@ a leg that has swung up once a phase's rise flips LAST, which gave its
 6 Faults
 ========
 
-The three faults of the stage's schematic are patches in tests/faults,
+The four faults of the stage's schematic are patches in tests/faults,
 applied to a copy by signoff's faults check, which runs the row named below
-on the schematic item at the three corners. The results are from the run of
-section 5.
+on the schematic item at the three corners. The first two results are from
+the run of section 5, and the two shifter faults from
+``signoff sim signoff/bridge.toml drive --schematic`` on a patched copy of
+commit 1cf22e8.
 
 .. list-table::
    :header-rows: 1
@@ -842,13 +859,29 @@ section 5.
    * - level_shifter_pull_down_shrunk
      - both shifter pull-downs cut from 10 um to 1 um
      - gate_edge
-     - missed, the slowest shifter edge is 1.05 ns (0.29%) at ss_hot
+     - missed, the slowest shifter edge is 1.90 ns (0.53%) at a latch node
+       at ss_hot, and the row's figure stays the gates' 0.90%
+   * - level_shifter_pull_down_starved
+     - both shifter pull-downs single 0.42/0.7 um devices
+     - gate_edge
+     - caught, 3.04% (11.0 ns, the fall of the EN shifter's node n) at
+       ss_hot (1.47% tt, 0.84% ff_cold)
 
 The shrunk pull-down is not caught. Its nfets still beat the 0.42/2
-cross-coupled pfets by far, and the smaller drains load the shifter's
-internal nodes less, so its output edges stay near 1 ns. The fault stays
-listed as bridge:faults:level_shifter_pull_down_shrunk, and the design is not
-changed to catch it.
+cross-coupled pfets by far, and the smaller drains load the latch nodes
+less, so its slowest latch edge (1.90 ns) is faster than the design's
+(2.51 ns) and its output edges stay near 1 ns. The fault stays listed as
+bridge:faults:level_shifter_pull_down_shrunk, and the design is not changed
+to catch it.
+
+The starved pull-down is caught on a latch node only. Each 0.42/0.7 nfet
+barely overpowers its pfet, so the node it pulls down falls in 10.7 ns to
+11.0 ns at ss_hot, while PHA_H and PHB_H, behind their inverters, stay at
+2.3 ns. The interface's shifter bench shows the same fault at ss_hot's
+supplies and −40 °C, where the latch-node edges that finish take up to
+354 ns and the EN and PHB shifters do not follow their inputs' falls before
+the next input edge (doc/interface.rst,
+section 5).
 
 7 Second simulations
 ====================
@@ -888,7 +921,8 @@ that no corner reaches, with VLOGIC at 1.62 V, and judges every bridge row
 of those benches. The stage's schematic holds no kit resistor or capacitor,
 so the crossings of passives against transistors do not move it and are not
 run. The figures are given below, from a run on the schematics and benches
-of commit 17cc4f0.
+of commit 17cc4f0, and the gate edge from a rerun at commit 1cf22e8 that
+reads the shifters' latch nodes as well.
 
 .. list-table::
    :header-rows: 1
@@ -931,7 +965,9 @@ of commit 17cc4f0.
      - 84.9 mA
 
 All 30 row checks are met, and the least dead time is 10.2 ns (sf, 5.5 V,
-−40 °C). Mismatch samples are run at a crossing only where a figure comes
+−40 °C). The gate edge of every crossing is a switch gate's. The slowest
+latch-node edge is 2.25 ns (0.62%) at sf, 4.5 V and 125 °C, and 1.29 ns to
+2.04 ns at the other four. Mismatch samples are run at a crossing only where a figure comes
 within a tenth of a two-sided window of its limit, and no row of these
 benches has a two-sided window, so none are run. The end-of-burst and
 brownout benches are not run at the crossings.
@@ -1004,7 +1040,8 @@ The following are open and listed in signoff/pending.
 * The layouts of the gating, interlock, delay cell, drivers and the top
   cell come with unit 3, so every row holds on the schematic only. The
   output sense, RUN and ARM must be labelled in the top cell with the other
-  probed nets.
+  probed nets, and so must the latch nodes n and nb of each level shifter,
+  which the gate_edge row reads.
 * The shrunk pull-down fault is not caught (section 6).
 * The crossings and the start from rest are run on the schematic; their
   reruns on the extracted stage come with unit 4.
