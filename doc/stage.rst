@@ -837,9 +837,8 @@ a leg that has swung up once a phase's rise flips LAST, which gave its
 The four faults of the stage's schematic are patches in tests/faults,
 applied to a copy by signoff's faults check, which runs the row named below
 on the schematic item at the three corners. The first two results are from
-the run of section 5, and the two shifter faults from
-``signoff sim signoff/bridge.toml drive --schematic`` on a patched copy of
-commit 1cf22e8.
+the run of section 5, and the two shifter faults from the faults check of
+``signoff run signoff/bridge.toml`` at commit 1cf22e8.
 
 .. list-table::
    :header-rows: 1
@@ -880,8 +879,7 @@ barely overpowers its pfet, so the node it pulls down falls in 10.7 ns to
 2.3 ns. The interface's shifter bench shows the same fault at ss_hot's
 supplies and −40 °C, where the latch-node edges that finish take up to
 354 ns and the EN and PHB shifters do not follow their inputs' falls before
-the next input edge (doc/interface.rst,
-section 5).
+the next input edge (doc/interface.rst, section 5).
 
 7 Second simulations
 ====================
