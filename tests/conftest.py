@@ -51,3 +51,10 @@ def read_cut(path, name, columns, folder):
     table = folder / name
     table.write_text("\n".join(lines[1:]) + "\n")
     return waveform.read_table(table, columns)
+
+
+def without_column(text, column):
+    """A wrdata table's text with one named column taken out."""
+    rows = [line.split() for line in text.splitlines()]
+    index = rows[0].index(column)
+    return "".join(" ".join(words[:index] + words[index + 1:]) + "\n" for words in rows)

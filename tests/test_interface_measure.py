@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import run_changed
+from conftest import run_changed, without_column
 from gainbridge import interface, spice, waveform
 
 CASES   = Path("tests/cases/interface_measure")
@@ -271,10 +271,8 @@ def test_latch_node_that_never_flips_is_printed_as_its_window(tmp_path):
 
 @pytest.mark.parametrize("column", ["v(xdut.xls_en.n)", "v(xdut.xls_phb.nb)"])
 def test_table_without_a_latch_node_fails(shifter_folder, tmp_path, capsys, column):
-    lines = [line.split() for line in (shifter_folder / interface.SHIFTER_TABLE).read_text().splitlines()]
-    index = lines[0].index(column)
     (tmp_path / interface.SHIFTER_TABLE).write_text(
-        "".join(" ".join(words[:index] + words[index + 1:]) + "\n" for words in lines))
+        without_column((shifter_folder / interface.SHIFTER_TABLE).read_text(), column))
     with pytest.raises(spice.SpiceError, match="has the columns"):
         interface.shifter_figures(waveform.read_table(tmp_path / interface.SHIFTER_TABLE, interface.SHIFTER_COLUMNS),
                                   ON_TIME_S)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import run_changed
+from conftest import run_changed, without_column
 from gainbridge import spice, stage
 
 CASES = Path("tests/cases/stage_measure")
@@ -257,11 +257,7 @@ def test_latch_node_edges_in_both_orders(tmp_path, changes, slowest, named):
     (stage.DRIVE_PRE_TABLE, "v(xdut.xif.xls_en.n)"),
 ])
 def test_table_without_a_latch_node_fails(drive_folder, tmp_path, capsys, table, column):
-    def drop(text):
-        lines = [line.split() for line in text.splitlines()]
-        index = lines[0].index(column)
-        return "".join(" ".join(words[:index] + words[index + 1:]) + "\n" for words in lines)
-    copy_folder(drive_folder, tmp_path, table, drop)
+    copy_folder(drive_folder, tmp_path, table, lambda text: without_column(text, column))
     with pytest.raises(spice.SpiceError, match="has the columns"):
         stage.bench_figures("drive", tmp_path)
     main_fails("drive", tmp_path, capsys, "error:")
