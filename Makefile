@@ -11,6 +11,7 @@ CELLS   := switch_n switch_p
 PARAMS  := cells/switches/params.toml
 UNIT_FINGER := cells/switches/unit_finger.toml
 LIBRARY := $(wildcard gainbridge/layout/*.py)
+CELL_LIBRARY := $(filter-out gainbridge/layout/logic.py gainbridge/layout/bridge.py,$(LIBRARY))
 GDS     := $(CELLS:%=build/gds/%.gds)
 SPICE   := $(CELLS:%=build/spice/%.spice)
 
@@ -18,7 +19,7 @@ LOADS   := transducer_a transducer_b transducer_c small_1 small_2 small_3 small_
            large_a large_b large_c large_d large_e large_f
 TABLES  := $(addprefix tests/fixtures/,paper_tables_1_2.csv thesis_table_3_1.csv thesis_table_3_6.csv)
 
-.PHONY: all layout schematics models signoff test standin standin-netlists standin-extraction-times lock-refresh \
+.PHONY: all layout logic-layouts bridge-layout schematics models signoff test standin standin-netlists standin-extraction-times lock-refresh \
         reference-tables sizing-extract sizing-figure proof clean
 
 all: models $(UNIT_FINGER) signoff
@@ -34,7 +35,7 @@ $(VENV)/ready: pyproject.toml
 
 layout: $(GDS) $(SPICE)
 
-build/gds/%.gds build/spice/%.spice &: layout/%.py $(PARAMS) $(LIBRARY) cells/current_limits.toml | $(VENV)/ready
+build/gds/%.gds build/spice/%.spice &: layout/%.py $(PARAMS) $(CELL_LIBRARY) cells/current_limits.toml | $(VENV)/ready
 	$(PY) layout/$*.py --params $(PARAMS) --gds build/gds/$*.gds --spice build/spice/$*.spice
 
 # ---------------------------------------------------------------- xschem cells and benches
@@ -61,20 +62,79 @@ endef
 
 schematics: $(NETLISTED)
 
-$(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice): build/spice/%.spice: $(DRAWN)
-	$(call xschem_netlist,cells/$*/$*.sch,; set top_is_subckt 1,^\.subckt $* )
+# ---------------------------------------------------------------- control cell layouts
 
-build/benches/interface_%.spice: benches/interface/%.sch $(DRAWN)
-	$(call xschem_netlist,$<,,^xdut )
+# Each control cell's layout is drawn from its xschem netlist, in the device
+# order of cells/NAME/layout.toml where there is one, so a changed schematic
+# redraws it.
+LOGIC      := $(INTERFACE) $(filter-out bridge,$(CONTROL))
+LOGIC_GDS  := $(LOGIC:%=build/gds/%.gds)
+PLACEMENTS := $(wildcard cells/*/layout.toml)
 
-# The stage's benches include the class-DE point of the block's size, solved
-# again whenever the finger counts or the loss model's inputs change.
+logic-layouts: $(LOGIC_GDS)
 
-build/benches/stage_%.spice: benches/stage/%.sch $(DRAWN) $(POINTS)
-	$(call xschem_netlist,$<,,^xdut )
+$(LOGIC_GDS): build/gds/%.gds: build/spice/%.spice $(LIBRARY) $(PLACEMENTS) | $(VENV)/ready
+	$(PY) -m gainbridge.layout.logic $* --netlist $< $(if $(wildcard cells/$*/layout.toml),--placement cells/$*/layout.toml) --gds $@
 
-build/benches/point_%.inc: gainbridge/sizing/point.py $(PARAMS) $(UNIT_FINGER) cells/switches/sizing.toml | $(VENV)/ready
-	$(PY) -m gainbridge.sizing.point --load $(shell echo $* | tr a-z A-Z) --out $@
+# ---------------------------------------------------------------- top layout and the merged stage
+
+bridge-layout: build/gds/bridge.gds
+
+build/gds/bridge.gds: $(LOGIC_GDS) $(GDS) $(LOGIC:%=build/spice/%.spice) cells/bridge/floorplan.toml $(LIBRARY) $(PLACEMENTS) \
+                      | $(VENV)/ready
+	$(PY) -m gainbridge.layout.bridge --gds $@
+
+# The merged stage: each switch's fingers are one device, and every other
+# device and wiring capacitor comes from Magic's capacitance-only extraction of
+# the stage. The path deck runs on the schematic and on Magic's full rc stage,
+# and the difference goes back in series with the merged switches, as does the
+# DC gate route from each driver. The merged stage must give every path and
+# gate figure of the full rc stage back within 1%.
+STAGE          := build/stage_merge
+STAGE_MERGE    := $(PY) -m gainbridge.stage_merge
+STAGE_SWITCHES := --schematic build/spice/bridge.spice --switch build/spice/switch_n.spice build/spice/switch_p.spice
+STAGE_TOOLS    := gainbridge/stage_merge.py gainbridge/merge.py gainbridge/spice.py benches/stage_path_resistance.sp
+
+build/extracted/bridge.spice: build/gds/bridge.gds build/spice/bridge.spice $(SPICE) signoff/full_rc.toml
+	$(SIGNOFF) extract signoff/full_rc.toml bridge --to build/extracted --out build/signoff/full_rc_bridge
+
+build/extracted_c/bridge.spice: build/gds/bridge.gds build/spice/bridge.spice $(SPICE) signoff/stage_c.toml
+	$(SIGNOFF) extract signoff/stage_c.toml bridge --to build/extracted_c --out build/signoff/stage_c
+
+$(STAGE)/figures.ready: build/extracted/bridge.spice build/merged/ready $(STAGE_TOOLS) | $(VENV)/ready
+	rm -rf $(STAGE) && mkdir -p $(STAGE)
+	$(STAGE_MERGE) measure build/spice/bridge.spice build/spice/switch_n.spice build/spice/switch_p.spice \
+	    --folder $(STAGE)/schematic --out $(STAGE)/schematic_paths.toml
+	$(STAGE_MERGE) measure build/extracted/bridge.spice --folder $(STAGE)/rc --out $(STAGE)/rc_paths.toml
+	$(STAGE_MERGE) route build/extracted/bridge.spice $(STAGE_SWITCHES) \
+	    --cell-rc build/extracted/switch_n.spice build/extracted/switch_p.spice --cell-gate build/merged/rc_gate.toml \
+	    --folder $(STAGE)/route --out $(STAGE)/rc_gates.toml
+	touch $@
+
+define merge_stage
+	$(STAGE_MERGE) merge --extracted build/extracted_c/bridge.spice $(STAGE_SWITCHES) --short-control \
+	    --schematic-paths $(STAGE)/schematic_paths.toml --rc-paths $(STAGE)/rc_paths.toml --gates $(STAGE)/rc_gates.toml \
+	    --out $(STAGE)/bridge.spice
+	$(STAGE_MERGE) measure $(STAGE)/bridge.spice --folder $(STAGE)/merged --out $(STAGE)/merged_paths.toml
+	$(STAGE_MERGE) route $(STAGE)/bridge.spice $(STAGE_SWITCHES) --folder $(STAGE)/merged_route --out $(STAGE)/merged_gates.toml
+	$(STAGE_MERGE) compare $(STAGE)/rc_paths.toml $(STAGE)/merged_paths.toml --kind path
+	$(STAGE_MERGE) compare $(STAGE)/rc_gates.toml $(STAGE)/merged_gates.toml --kind gate
+	cp $(STAGE)/bridge.spice build/merged/bridge.spice
+endef
+
+build/merged/bridge.spice: build/extracted_c/bridge.spice $(STAGE)/figures.ready | $(VENV)/ready
+	$(merge_stage)
+
+# The faults that patch only the control path remake the merged stage from a
+# new capacitance-only extraction and the path and gate figures already
+# measured, because their patches leave the switches and the power routing as
+# drawn.
+.PHONY: stage-control
+
+stage-control: build/gds/bridge.gds | $(VENV)/ready
+	test -f $(STAGE)/figures.ready || { echo "stage-control: no path and gate figures in $(STAGE); make build/merged/bridge.spice first"; exit 1; }
+	$(SIGNOFF) extract signoff/stage_c.toml bridge --to build/extracted_c --out build/signoff/stage_c
+	$(merge_stage)
 
 # ---------------------------------------------------------------- merged-finger netlists
 
@@ -173,7 +233,7 @@ TECH_LEF := $$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd_
 
 signoff: geometry
 
-geometry: layout cells/geometry.toml cells/current_limits.toml | $(VENV)/ready
+geometry: layout build/gds/bridge.gds cells/geometry.toml cells/current_limits.toml | $(VENV)/ready
 	$(PY) -m gainbridge.checks.geometry cells/geometry.toml
 
 # Regenerates the committed limits from the kit's LEF; not part of all.
@@ -182,7 +242,7 @@ current-limits: | $(VENV)/ready
 
 # ---------------------------------------------------------------- sign-off
 
-signoff: layout build/merged/ready models schematics | $(VENV)/ready
+signoff: layout logic-layouts build/gds/bridge.gds build/merged/ready build/merged/bridge.spice models schematics | $(VENV)/ready
 	$(SIGNOFF) run signoff/bridge.toml
 
 # ---------------------------------------------------------------- primitive test cells
@@ -240,9 +300,16 @@ PICTURED := $(PRIMITIVES) $(ANALOG) $(MIM)
 primitive-pictures: $(PICTURED:%=build/primitives/%.gds) tools/render_layout.py | $(VENV)/ready
 	$(PY) tools/render_layout.py $(foreach cell,$(PICTURED),$(cell)=build/primitives/$(cell).gds) --out doc/figures
 
+# Pictures of the top cell and two control cells for doc/layout.rst; not part of all.
+.PHONY: stage-pictures
+
+stage-pictures: build/gds/bridge.gds build/gds/level_shifter.gds build/gds/driver_p.gds tools/render_layout.py | $(VENV)/ready
+	$(PY) tools/render_layout.py bridge=build/gds/bridge.gds level_shifter=build/gds/level_shifter.gds \
+	    driver_p=build/gds/driver_p.gds --out doc/figures
+
 # ---------------------------------------------------------------- tests
 
-test: schematics | $(VENV)/ready
+test: schematics layout logic-layouts | $(VENV)/ready
 	$(PY) -m pytest -q
 
 # ---------------------------------------------------------------- crossings (not run by CI)

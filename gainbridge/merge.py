@@ -201,7 +201,7 @@ def merge(cell, extracted_path, schematic_path):
         if letter == "x":
             device = read_device(where, words)
             terminals = [net_of(node, nets, where, cell) for node in device.nodes]
-            _add_finger(merged, where, device, terminals)
+            add_finger(merged, where, device, terminals)
         elif letter in "rc" and len(words) == 4:
             ends = [net_of(node, nets, where, cell) for node in words[1:3]]
             value = number(words[3], f"{where}: {words[0]}")
@@ -228,7 +228,7 @@ def _order(ports):
     return lambda net: rank[net]
 
 
-def _add_finger(merged, where, device, terminals):
+def add_finger(merged, where, device, terminals):
     drain, gate, source, body = terminals
     if device.model.lower() != merged.model.lower():
         raise MergeError(f"{where}: {device.name} is a {device.model}, the schematic has {merged.model}")

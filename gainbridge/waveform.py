@@ -9,8 +9,23 @@ import numpy as np
 from .spice import SpiceError, figure_value
 
 
+def extracted_name(column):
+    """The column of an inner net as the run of an extracted netlist writes it.
+
+    A flat extraction names the schematic's x1/n as x1_n, so signoff turns
+    v(xdut.x1.n) into v(xdut.x1_n) in the deck it runs."""
+    if not (column.startswith("v(") and column.endswith(")")):
+        return column
+    instance, dot, rest = column[2:-1].partition(".")
+    if not dot:
+        return column
+    return f"v({instance}.{rest.replace('.', '_')})"
+
+
 def read_table(path, columns):
-    """{column: array} of a wrdata table written with wr_singlescale and wr_vecnames."""
+    """{column: array} of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Inner nets may come under their names in an extracted netlist."""
     path = Path(path)
     try:
         lines = path.read_text(errors="replace").splitlines()
@@ -21,7 +36,7 @@ def read_table(path, columns):
     if not lines:
         raise SpiceError(f"the table {path} is empty")
     header = tuple(lines[0].split())
-    if header != ("time", *columns):
+    if header not in (("time", *columns), ("time", *map(extracted_name, columns))):
         raise SpiceError(f"the table {path} has the columns {' '.join(header)}, not time {' '.join(columns)}")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
@@ -34,7 +49,7 @@ def read_table(path, columns):
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0):
         raise SpiceError(f"the time column of {path} goes backwards")
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return {name: table[:, index] for index, name in enumerate(("time", *columns))}
 
 
 def crossings(time, values, level, direction):

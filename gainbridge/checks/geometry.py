@@ -58,6 +58,15 @@ class Net:
 
 
 @dataclass(frozen=True)
+class Strap:
+    label: str
+    layer: str        # the metal of the top cell's own straps
+    average: float    # mA through every strap
+    rms: float
+    via_average: float = None   # mA through every via group of the top cell on the net
+
+
+@dataclass(frozen=True)
 class Centroid:
     name: str
     kind: str         # gate or capacitor
@@ -71,6 +80,7 @@ class Cell:
     rings: tuple
     nets: tuple
     centroids: tuple = ()
+    straps: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -123,15 +133,15 @@ def read_config(path):
     cells, names = [], set()
     for number, entry in enumerate(table["cell"], 1):
         where = f"[[cell]] {number} of {path}"
-        _keys(entry, ("name", "gds", "ring", "net", "centroid"), ("name", "gds"), where)
+        _keys(entry, ("name", "gds", "ring", "net", "centroid", "strap"), ("name", "gds"), where)
         name = _text(entry["name"], f"name of {where}")
         if name in names:
             raise GeometryError(f"cell {name} is listed twice in {path}")
         names.add(name)
         where = f"cell {name} of {path}"
         gds = _text(entry["gds"], f"gds of {where}")
-        if not all(isinstance(entry.get(key, []), list) for key in ("ring", "net", "centroid")):
-            raise GeometryError(f"rings, nets and centroids of {where} must be arrays of tables")
+        if not all(isinstance(entry.get(key, []), list) for key in ("ring", "net", "centroid", "strap")):
+            raise GeometryError(f"rings, nets, centroids and straps of {where} must be arrays of tables")
         rings, nets = [], []
         for ring in entry.get("ring", []):
             _keys(ring, ("name", "layers", "guards"), ("name", "layers", "guards"), f"a ring of {where}")
@@ -150,10 +160,26 @@ def read_config(path):
                                     f"average of {average:g} mA")
             nets.append(Net(label, net["layer"], average, rms))
         centroids = [_centroid(centroid, where) for centroid in entry.get("centroid", [])]
-        if not rings and not nets and not centroids:
-            raise GeometryError(f"{where} lists no ring, net or centroid")
-        cells.append(Cell(name, gds, tuple(rings), tuple(nets), tuple(centroids)))
+        straps = [_strap(strap, where) for strap in entry.get("strap", [])]
+        if not rings and not nets and not centroids and not straps:
+            raise GeometryError(f"{where} lists no ring, net, centroid or strap")
+        cells.append(Cell(name, gds, tuple(rings), tuple(nets), tuple(centroids), tuple(straps)))
     return Config(str(path), limits, tuple(cells))
+
+
+def _strap(entry, where):
+    _keys(entry, ("label", "layer", "average", "rms", "via_average"), ("label", "layer", "average", "rms"),
+          f"a strap of {where}")
+    label = _text(entry["label"], f"a strap label of {where}")
+    if entry["layer"] not in ENTRIES:
+        raise GeometryError(f"strap {label} of {where} is on {entry['layer']!r}, not one of {', '.join(ENTRIES)}")
+    average = _current(entry["average"], f"average of strap {label} of {where}")
+    rms = _current(entry["rms"], f"rms of strap {label} of {where}")
+    if rms < average:
+        raise GeometryError(f"strap {label} of {where} has an rms current of {rms:g} mA, below its average of {average:g} mA")
+    via = entry.get("via_average")
+    via = None if via is None else _current(via, f"via_average of strap {label} of {where}")
+    return Strap(label, entry["layer"], average, rms, via)
 
 
 def _centroid(entry, where):
@@ -240,16 +266,17 @@ def check_rings(cell, layout, top, path):
 
 # ---------------------------------------------------------------- connectivity
 
-def extract(layout, top, path, entry):
-    """The cell's nets over li to met5; every layer from li to the entry layer must be in the GDS."""
+def extract(layout, top, path, entry, lowest=None):
+    """The cell's nets over li to met5; every layer from lowest (li) to the entry layer must be in the GDS."""
     highest = STACK.index(entry)
+    least = STACK.index(lowest or STACK[0])
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     layers = {}
     for position, name in enumerate(STACK):
         number, datatype = LAYERS[name]
         index = layout.find_layer(number, datatype)
         if index is None:
-            if position <= highest:
+            if least <= position <= highest:
                 raise GeometryError(f"layer {name} ({number}/{datatype}) is not in {path}")
             continue
         layers[name] = l2n.make_layer(index, name)
@@ -413,6 +440,57 @@ def check_net(cell, net, l2n, layers, found, limits):
     return items
 
 
+# ---------------------------------------------------------------- top-level straps
+
+# A strap item judges only the top cell's own shapes on the labelled net,
+# those drawn over and between the cells. Each strap of the net carries the
+# whole current, because top-level straps are in series with the cells' buses,
+# and each via group of the net carries via_average.
+
+def check_straps(cell, layout, top, path, limits):
+    items = []
+    if not cell.straps:
+        return items
+    highest = max(cell.straps, key=lambda strap: STACK.index(strap.layer)).layer
+    l2n, layers = extract(layout, top, path, highest, lowest=highest)
+    for strap in cell.straps:
+        found = find_net(l2n, layers, layout, top, path, cell.name, Net(strap.label, strap.layer, strap.average, strap.rms))
+        name = f"{cell.name}  strap {strap.label}"
+        for layer in [strap.layer] + ([via for via in STACK if via in CUTS and via != "licon"]
+                                      if strap.via_average is not None else []):
+            index = layout.find_layer(*LAYERS[layer])
+            own = db.Region() if index is None else db.Region(top.shapes(index)).merged()
+            mine = own & net_region(l2n, layers, found.values(), layer) if layer in layers else db.Region()
+            if layer == strap.layer:
+                pieces = list(mine.merged().each())
+                if not pieces:
+                    items.append(Item(f"{name} {layer}  the top cell has no {layer} on the net", "FAIL"))
+                    continue
+                limit = limits.metals[layer]
+                worst = min(pieces, key=width)
+                across = width(worst)
+                average, rms = strap.average / across, strap.rms / across
+                failed = average > limit.average * (1 + SLACK) or rms > limit.rms * (1 + SLACK)
+                items.append(Item(f"{name} {layer}  {len(pieces)} top-level piece{'s' * (len(pieces) != 1)}, narrowest "
+                                  f"{across:.3f} um wide at {_where(worst.bbox())}, carries {strap.average:.4g} mA average "
+                                  f"and {strap.rms:.4g} mA rms: {average:.4g} mA/um average (limit {limit.average:g}), "
+                                  f"{rms:.4g} mA/um rms (limit {limit.rms:g})", _verdict(failed)))
+                continue
+            groups = clusters(mine, layer)
+            if not groups:
+                continue
+            limit = limits.vias[layer]
+            group = min(groups, key=len)
+            per_cut = strap.via_average / len(group)
+            box = db.Box()
+            for cut in group:
+                box += cut
+            items.append(Item(f"{name} {layer}  {len(groups)} top-level group{'s' * (len(groups) != 1)}, worst "
+                              f"{len(group)} cut{'s' * (len(group) != 1)} at {_where(box)}: {per_cut:.4g} mA average "
+                              f"per cut (limit {limit.average:g})", _verdict(per_cut > limit.average * (1 + SLACK))))
+    return items
+
+
 # ---------------------------------------------------------------- centroids
 
 # A gate (poly over diff) belongs to a label when the diffusion on either side
@@ -556,6 +634,7 @@ def check_cell(cell, limits, gds=None):
     layout, top = open_cell(path, cell.name)
     items = check_rings(cell, layout, top, path)
     items += check_centroids(cell, layout, top, path)
+    items += check_straps(cell, layout, top, path, limits)
     unstated = " and ".join(limits.unstated)
     items.append(Item(f"{cell.name}  {unstated} not checked, {limits.path} states no limit for them", "skipped"))
     if not cell.nets:
