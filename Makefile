@@ -62,6 +62,21 @@ endef
 
 schematics: $(NETLISTED)
 
+$(INTERFACE:%=build/spice/%.spice) $(CONTROL:%=build/spice/%.spice): build/spice/%.spice: $(DRAWN)
+	$(call xschem_netlist,cells/$*/$*.sch,; set top_is_subckt 1,^\.subckt $* )
+
+build/benches/interface_%.spice: benches/interface/%.sch $(DRAWN)
+	$(call xschem_netlist,$<,,^xdut )
+
+# The stage's benches include the class-DE point of the block's size, solved
+# again whenever the finger counts or the loss model's inputs change.
+
+build/benches/stage_%.spice: benches/stage/%.sch $(DRAWN) $(POINTS)
+	$(call xschem_netlist,$<,,^xdut )
+
+build/benches/point_%.inc: gainbridge/sizing/point.py $(PARAMS) $(UNIT_FINGER) cells/switches/sizing.toml | $(VENV)/ready
+	$(PY) -m gainbridge.sizing.point --load $(shell echo $* | tr a-z A-Z) --out $@
+
 # ---------------------------------------------------------------- control cell layouts
 
 # Each control cell's layout is drawn from its xschem netlist, in the device
@@ -85,21 +100,21 @@ build/gds/bridge.gds: $(LOGIC_GDS) $(GDS) $(LOGIC:%=build/spice/%.spice) cells/b
 	$(PY) -m gainbridge.layout.bridge --gds $@
 
 # The merged stage: each switch's fingers are one device, and every other
-# device and wiring capacitor comes from Magic's capacitance-only extraction of
-# the stage. The path deck runs on the schematic and on Magic's full rc stage,
-# and the difference goes back in series with the merged switches, as does the
-# DC gate route from each driver. The merged stage must give every path and
-# gate figure of the full rc stage back within 1%.
+# device and wiring capacitor comes from Magic's extraction of the stage with
+# every control net's mesh shorted. The path deck runs on the schematic and on
+# Magic's full rc stage, and the difference goes back in series with the
+# merged switches, as does the DC gate route from each driver. The merged
+# stage must give every path and gate figure of the full rc stage back
+# within 1%.
 STAGE          := build/stage_merge
 STAGE_MERGE    := $(PY) -m gainbridge.stage_merge
 STAGE_SWITCHES := --schematic build/spice/bridge.spice --switch build/spice/switch_n.spice build/spice/switch_p.spice
 STAGE_TOOLS    := gainbridge/stage_merge.py gainbridge/merge.py gainbridge/spice.py benches/stage_path_resistance.sp
+STAGE_FIGURES  := --schematic-paths $(STAGE)/schematic_paths.toml --rc-paths $(STAGE)/rc_paths.toml \
+                  --gates $(STAGE)/rc_gates.toml
 
 build/extracted/bridge.spice: build/gds/bridge.gds build/spice/bridge.spice $(SPICE) signoff/full_rc.toml
 	$(SIGNOFF) extract signoff/full_rc.toml bridge --to build/extracted --out build/signoff/full_rc_bridge
-
-build/extracted_c/bridge.spice: build/gds/bridge.gds build/spice/bridge.spice $(SPICE) signoff/stage_c.toml
-	$(SIGNOFF) extract signoff/stage_c.toml bridge --to build/extracted_c --out build/signoff/stage_c
 
 $(STAGE)/figures.ready: build/extracted/bridge.spice build/merged/ready $(STAGE_TOOLS) | $(VENV)/ready
 	rm -rf $(STAGE) && mkdir -p $(STAGE)
@@ -111,30 +126,29 @@ $(STAGE)/figures.ready: build/extracted/bridge.spice build/merged/ready $(STAGE_
 	    --folder $(STAGE)/route --out $(STAGE)/rc_gates.toml
 	touch $@
 
-define merge_stage
-	$(STAGE_MERGE) merge --extracted build/extracted_c/bridge.spice $(STAGE_SWITCHES) --short-control \
-	    --schematic-paths $(STAGE)/schematic_paths.toml --rc-paths $(STAGE)/rc_paths.toml --gates $(STAGE)/rc_gates.toml \
+build/merged/bridge.spice: $(STAGE)/figures.ready | $(VENV)/ready
+	$(STAGE_MERGE) merge --extracted build/extracted/bridge.spice $(STAGE_SWITCHES) --short-control $(STAGE_FIGURES) \
 	    --out $(STAGE)/bridge.spice
 	$(STAGE_MERGE) measure $(STAGE)/bridge.spice --folder $(STAGE)/merged --out $(STAGE)/merged_paths.toml
 	$(STAGE_MERGE) route $(STAGE)/bridge.spice $(STAGE_SWITCHES) --folder $(STAGE)/merged_route --out $(STAGE)/merged_gates.toml
 	$(STAGE_MERGE) compare $(STAGE)/rc_paths.toml $(STAGE)/merged_paths.toml --kind path
 	$(STAGE_MERGE) compare $(STAGE)/rc_gates.toml $(STAGE)/merged_gates.toml --kind gate
-	cp $(STAGE)/bridge.spice build/merged/bridge.spice
-endef
+	cp $(STAGE)/bridge.spice $@
 
-build/merged/bridge.spice: build/extracted_c/bridge.spice $(STAGE)/figures.ready | $(VENV)/ready
-	$(merge_stage)
-
-# The faults that patch only the control path remake the merged stage from a
-# new capacitance-only extraction and the path and gate figures already
-# measured, because their patches leave the switches and the power routing as
-# drawn.
+# The faults remake the merged stage from Magic's capacitance-only extraction
+# of the patched layout (signoff/stage_c.toml, the same netlist as the full rc
+# one with its meshes shorted) and the unpatched path and gate figures, which
+# spares them the full rc extraction. A patch of the control path leaves those
+# figures as they are. The halved switches add more resistance than the
+# figures put back, so their efficiency reads high, and the fault is caught
+# all the same.
 .PHONY: stage-control
 
 stage-control: build/gds/bridge.gds | $(VENV)/ready
 	test -f $(STAGE)/figures.ready || { echo "stage-control: no path and gate figures in $(STAGE); make build/merged/bridge.spice first"; exit 1; }
 	$(SIGNOFF) extract signoff/stage_c.toml bridge --to build/extracted_c --out build/signoff/stage_c
-	$(merge_stage)
+	$(STAGE_MERGE) merge --extracted build/extracted_c/bridge.spice $(STAGE_SWITCHES) --short-control $(STAGE_FIGURES) \
+	    --out build/merged/bridge.spice
 
 # ---------------------------------------------------------------- merged-finger netlists
 

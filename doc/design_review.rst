@@ -31,8 +31,10 @@ level shifters and the VLOGIC-absent detector) is drawn in xschem and meets
 its rows on the schematic at every corner, temperature and mismatch sample,
 and at five crossings with their samples (interface datasheet). The control
 path (gating, interlocks and drivers), the bridge schematic and its benches
-meet their rows on the schematic (stage datasheet). Every layout beyond the
-switch cells and the second phase are not built yet.
+meet their rows on the schematic (stage datasheet). Every control cell and
+the stage's top cell are laid out and clean in DRC and LVS, and every row runs
+on the stage's merged netlist (stage layout datasheet). The second phase is
+not built yet.
 
 2 Findings of the first review
 ==============================
@@ -60,9 +62,11 @@ them, are given in the table below.
        metal in the top cell, named as in the schematic.
      - ``signoff run --only faults`` must report each layout fault as a
        failed row on a printed figure.
-     - Not covered. The decks and the three schematic faults exist (stage
-       datasheet); the top layout, its labels and the layout fault come in
-       unit 3.
+     - Covered. The top cell labels the four gates, the shifter outputs
+       (PHA_H, PHB_H and xif/en_s), the six latch nodes, VLOGIC_OK, RUN and
+       ARM on metal (stage layout datasheet, section 1), and the benches
+       read them on the merged stage. The stage faults run on the merged
+       stage of their patched copies under ``signoff run``.
    * - R2
      - A level-shifter pull-down cut from 10 µm to 1.5 µm or 1 µm (ss,
        125 °C, VDD 4.5 V, VLOGIC 1.62 V) leaves the switch-gate edges at
@@ -107,8 +111,11 @@ them, are given in the table below.
        0.071 ohm and 0.107 ohm at their one-point labels, and 0.054 ohm and
        0.076 ohm with their buses taken along their length (sizing report,
        section 9). On the stand-in "c" reads 97.36% against 96.77% with "rc"
-       at ss_hot, so the metal costs 0.59 points. The project row on the
-       stage's path is not built.
+       at ss_hot, so the metal costs 0.59 points. The stage's path row runs
+       the deck on the merged stage, which carries the full rc stage's path
+       resistance, against the schematic at every corner. It is missed at
+       0.263 ohm, with the cells giving 0.178 ohm at their one-point labels
+       (stage layout datasheet, section 5), and listed.
    * - R4
      - At 20 µm fingers the four switches hold 1,400 fingers, not 700. A bare
        1,400-finger bridge runs at 22.6 CPU-s per simulated µs plus 37 s of
@@ -212,7 +219,10 @@ them, are given in the table below.
      - Built for the cells. The collector ring is drawn in switch_n and in
        the ring_collector test cell, the geometry check finds it closed, and
        the planted ring fault is caught in ``signoff run
-       signoff/primitives.toml``. The bridge top layout does not exist.
+       signoff/primitives.toml``. In the top cell the gap between each
+       leg's switches is filled with n-well, so the nfet's collector ring
+       shares the pfet's well and the n+ ties over its source side (stage
+       layout datasheet, section 3).
    * - M2
      - EN high with both phases low leaves the outputs floating, and at the
        end of a burst the tank current runs through the body diodes for about
@@ -250,7 +260,9 @@ them, are given in the table below.
      - The schematic-level corner runs of the input stage and its LVS.
      - Partly run. The input stage uses nfet_g5v0d10v5 and pfet_g5v0d10v5
        on VLOGIC and passes every interface row on the schematic. Its layout
-       and LVS come with the top layout.
+       is clean in DRC and LVS under ``signoff run``, and the interface rows
+       are met on the extracted interface (stage layout datasheet,
+       section 6).
    * - M5
      - The operating point needs the extracted output capacitance, which a
        clean build does not have when the solver runs.
@@ -376,8 +388,11 @@ is marked covered only where its test or run has been done in full.
      - The stage's merged netlist is built in the same unit as the top
        layout.
      - The whole .ci/run on a clean clone on two cores, timed, in that unit.
-     - Not covered. The top layout and the stage's merged netlist come in
-       unit 3.
+     - Partly covered. The merged stage (stage layout datasheet, section 4)
+       runs every row, and the whole .ci/run is timed on two cores there
+       (section 8). The control path's wiring resistance is dropped and its
+       fingers joined, which moved the drive bench's efficiency by 0.008
+       points and the gate edge by 0.003 points at ss_hot.
    * - S2
      - The diffusion and its contacts give 186 mΩ of the pair's 262 mΩ and
        scale with 1/n, so with one contact column they alone exceed 0.15 Ω
@@ -394,7 +409,10 @@ is marked covered only where its test or run has been done in full.
        labels (``make``) and 0.054 Ω and 0.076 Ω with their buses taken along
        their length (``make breakdown``), which with the routing budget gives
        0.1498 Ω. The row holds only if the top layout joins every bus along
-       its length within 0.020 Ω; the deck on the stage comes in unit 3.
+       its length within 0.020 Ω. On the stage the deck finds 0.263 ohm for
+       a conducting loop, 0.178 ohm of it in the cells at their one-point
+       labels, after three recorded attempts (stage layout datasheet,
+       section 5). The row is listed as missed.
    * - S3
      - In the simultaneous, 3 ns and glitch cases the leg starts all-off, so
        no gate turns off, and both gates rising together would print a large
@@ -453,8 +471,11 @@ is marked covered only where its test or run has been done in full.
        driver-to-gate route is measured apart as a DC resistance.
      - The merged stage netlist's gate and route resistances compared with
        those decks within 1%.
-     - Not covered. The stage's merged netlist comes in unit 3; the switch
-       cells' gate resistance is already measured by their own deck.
+     - Covered. The merged stage holds each switch's gate resistor as the
+       cell's own gate-deck figure (10.03 ohm and 12.64 ohm) plus the DC route
+       from the driver's drains to the fingers on the full rc stage (18.43
+       ohm and 20.53 ohm), and gives the full rc figures back within 0.01%
+       (stage layout datasheet, section 4).
    * - S7
      - A shifter sized to reproduce R2 did not overwrite a stale state at
        1.0 V at ss and −40 °C, and CI's corners never reach ss at −40 °C.
@@ -617,8 +638,8 @@ B4 to its second part, as given in the table below.
        corner, temperature, sample and crossing, at 0.70% or less of the
        on-time (2.51 ns at ss_hot), and the starved fault fails gate_edge
        at ss_hot with 3.04% (stage datasheet, section 6; interface
-       datasheet, section 5). The shrunk fault stays listed. The labels in
-       the top cell come with unit 3.
+       datasheet, section 5). The shrunk fault stays listed. The top cell
+       labels all six latch nodes (stage layout datasheet, section 1).
 
 7 Findings of the review of the second phase
 ============================================

@@ -20,8 +20,10 @@ device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), including the
 input inverters on VLOGIC.
 
 The cells are xschem schematics (cells/NAME/NAME.sch) netlisted by ``make``
-into build/spice. Their layouts come with the top layout of the stage, so
-every figure below is from the schematic netlist.
+into build/spice, and their layouts are drawn from those netlists (stage
+layout datasheet, section 2). Every figure below is from the schematic
+netlist. The rows' figures on the extracted interface are given in the stage
+layout datasheet, section 6.
 
 The ports of the interface cell are given below.
 
@@ -609,12 +611,9 @@ tests/test_crossings.py.
 8 Not covered yet
 =================
 
-The cells have no layout, so no figure here includes wiring. The interface is
-not yet connected to the gating and drivers of the stage, so the ramp bench
-judges EN_H and ENB_H and not the stage's outputs, and the shifter bench loads
-each output with 20 fF in place of the gating logic. The latch nodes are read
-on the schematic only, and the top layout must label them on metal so that
-the extracted stage can be probed there. A VDD ramp with VLOGIC
+The figures here include no wiring. The ramp bench judges EN_H and ENB_H and
+not the stage's outputs, and the shifter bench loads each output with 20 fF in
+place of the gating logic. A VDD ramp with VLOGIC
 present was not simulated (case T1 of the design review, with the sequencing
 row of the stage). The crossings and their samples were run on the schematic
 only, and their rerun on the extracted interface comes with the closure of the

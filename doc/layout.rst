@@ -358,8 +358,24 @@ The efficiency rows are met on the merged stage with this resistance
 7 Area
 ======
 
+The top cell measures 671.3 um by 228.9 um, 0.154 mm2 (bridge.area_um2 of
+``signoff run signoff/bridge.toml``), against the stretch row's 0.3 mm2. The
+plan expected about 0.06 mm2. The switch cells take 0.039 mm2 together
+(switch_n 7,313 um2 and switch_p 11,978 um2, twice each), the control cells
+0.028 mm2, and the rest is the rails, the channel and the space beside the
+nfet switches, which are narrower than the pfet switches above them.
+
 8 Extraction and CI time
 ========================
 
 9 Not covered yet
 =================
+
+The following are open and listed in signoff/pending.
+
+* The path_resistance row is missed (section 5).
+* The shifters' matched devices are not drawn with the pair primitive
+  (section 2).
+* The ss_hot drive run of the merged stage against the unmerged full rc
+  stage, and the crossings and the start from rest on the extracted stage,
+  come with the closure after extraction.

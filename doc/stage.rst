@@ -22,9 +22,10 @@ and a tapered driver for each switch. Every device is a kit 5 V device
 The schematic is cells/bridge/bridge.sch, netlisted by ``make`` into
 build/spice/bridge.spice, and signoff/bridge.toml names it as the bridge's
 schematic. The switch cells' own netlists come from their layout generator
-(Power switch cells), so the bridge schematic places them by symbol only. The
-top layout comes with unit 3, so every figure below is from the schematic
-netlist.
+(Power switch cells), so the bridge schematic places them by symbol only.
+Every figure below is from the schematic netlist unless it says otherwise. The
+layout, the merged stage that the benches simulate after extraction, and the
+rows' figures on it are given in the stage layout datasheet.
 
 The ports of the stage are given below.
 
@@ -1035,11 +1036,9 @@ holds either.
 
 The following are open and listed in signoff/pending.
 
-* The layouts of the gating, interlock, delay cell, drivers and the top
-  cell come with unit 3, so every row holds on the schematic only. The
-  output sense, RUN and ARM must be labelled in the top cell with the other
-  probed nets, and so must the latch nodes n and nb of each level shifter,
-  which the gate_edge row reads.
+* On the merged stage the rows sequencing_both_on and brownout_both_on and
+  brownout_excursion are not met, and the path_resistance row is missed
+  (stage layout datasheet, sections 5 and 6).
 * The shrunk pull-down fault is not caught (section 6).
 * The crossings and the start from rest are run on the schematic; their
   reruns on the extracted stage come with unit 4.

@@ -147,6 +147,7 @@ class Stage:
     nodes: set = field(default_factory=set)
     names: set = field(default_factory=set)
     short_control: bool = False
+    parallel: dict = field(default_factory=dict)
 
 
 def every_net(lines):
@@ -244,9 +245,28 @@ def _add_device(stage, where, words, nets, written):
             add_finger(stage.merged[switch.instance], where, device, nets)
             return
 
-    # control devices
-    stage.lines.append(" ".join([words[0], *written, *words[len(written) + 1:]]))
+    # control devices; with every mesh shorted, fingers on the same four nets are one device
     stage.devices += 1
+    if stage.short_control and len(nets) == 4:
+        device = read_device(where, words)
+        drain, gate, source, body = written
+        flipped = source.lower() < drain.lower()
+        key = (device.model.lower(), gate, body, *sorted((drain, source), key=str.lower), round(device.sizes["l"], 6))
+        group = stage.parallel.get(key)
+        if group is None:
+            group = stage.parallel[key] = {"name": words[0], "model": device.model, "nodes": written if not flipped else
+                                           [source, gate, drain, body], "w": 0.0, "nf": 0, "count": 0,
+                                           "l": device.sizes["l"], **dict.fromkeys(AREAS, 0.0)}
+            stage.lines.append(group)
+        same = [drain, source] == [group["nodes"][0], group["nodes"][2]]
+        for area in AREAS:
+            side = area if same else {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[area]
+            group[area] += device.sizes.get(side, 0.0)
+        group["w"] += device.sizes["w"]
+        group["nf"] += round(device.sizes["nf"])
+        group["count"] += 1
+        return
+    stage.lines.append(" ".join([words[0], *written, *words[len(written) + 1:]]))
 
 
 def _add_resistor(stage, where, words, nets, ends, shorted):
@@ -359,7 +379,8 @@ def netlist(stage, resistors, command, sources):
         *(f"* {net:<8} {count}" for net, count in sorted(stage.mesh.items())),
         "*",
         "* kept as extracted       count",
-        f"* devices                 {stage.devices}",
+        f"* devices                 {stage.devices}"
+        + (f", written as {len(stage.parallel)} with the fingers of each device joined" if stage.short_control else ""),
         f"* resistors               {stage.resistors}",
         f"* substrate ties          {stage.ties}",
         f"* capacitors              {stage.capacitors}",
@@ -380,9 +401,16 @@ def netlist(stage, resistors, command, sources):
             f"Rmerged_{switch.instance}_s {switch.source} {inner['source']} {put.source:.6g}",
             f"Rmerged_{switch.instance}_g {switch.gate} {inner['gate']} {put.gate:.6g}",
         ]
-    body += stage.lines
+    body += [line if isinstance(line, str) else parallel_line(line) for line in stage.lines]
     body.append(f".ends {TOP}")
     return "\n".join(header + body) + "\n"
+
+
+def parallel_line(group):
+    """One control device for a group of fingers on the same nets."""
+    areas = " ".join(f"{key}={group[key]:.8g}" for key in AREAS)
+    return (f"{group['name']} {' '.join(group['nodes'])} {group['model']} w={group['w']:.8g} l={group['l']:g} "
+            f"nf={group['nf']} {areas}")
 
 
 def clashes(stage):

@@ -310,7 +310,7 @@ def test_short_control_drops_every_mesh_and_keeps_the_capacitors(tmp_path):
     text = out.read_text()
     lines = body(text)
     assert not any(line.startswith("Rk") for line in lines)
-    assert "X30 xdpa_b ON_HA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=6 as=1 ps=6 w=5 l=0.5" in lines
+    assert "X30 VDD ON_HA xdpa_b VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1 as=1 pd=6 ps=6" in lines
     assert "C3 xdpa_b VSS 1f" in lines
     assert not any(line.startswith("C6 ") for line in lines)
     assert "* Every control net's mesh is shorted as well, with all its capacitors kept, so the control" in text
@@ -358,3 +358,18 @@ def test_path_row_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert main(["row"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_short_control_joins_parallel_fingers_drawn_either_way(tmp_path):
+    """A second finger of X30 with drain and source swapped: widths, fingers and junctions add by side."""
+    extracted = changed(tmp_path, ("X30 xdpa_b__p1 ON_HA VDD__c2 VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=6 as=1 ps=6 w=5 l=0.5",
+                                   "X30 xdpa_b__p1 ON_HA VDD__c2 VDD sky130_fd_pr__pfet_g5v0d10v5 ad=1 pd=6 as=1 ps=6 w=5 l=0.5\n"
+                                   "X31 VDD__c2 ON_HA xdpa_b VDD sky130_fd_pr__pfet_g5v0d10v5 ad=2 pd=7 as=1.5 ps=8 w=5 l=0.5"))
+    out = tmp_path / "merged.spice"
+    code = main(["merge", "--extracted", str(extracted), *SWITCHES, "--short-control",
+                 "--schematic-paths", str(CASES / "schematic_paths.toml"), "--rc-paths", str(CASES / "rc_paths.toml"),
+                 "--gates", str(CASES / "rc_gates.toml"), "--out", str(out)])
+    assert code == 0
+    lines = body(out.read_text())
+    assert "X30 VDD ON_HA xdpa_b VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=3 as=2.5 pd=13 ps=14" in lines
+    assert not any(line.startswith("X31 ") for line in lines)

@@ -19,11 +19,15 @@ Both build a virtual environment in build/venv from pyproject.toml first, so
 they work with an empty HOME. `.ci/run` installs what it uses, runs both, and
 prints the list of open items, signoff/pending.
 
-Before sign-off, `make` extracts the switch cells with Magic's full rc
-parasitics (signoff/full_rc.toml), measures the path and gate resistance that
-the layout adds, and writes the merged-finger netlists in build/merged that
-signoff/bridge.toml names as the cells' extracted netlists. The reason is
-given in the stand-in timing report (doc/runtime.rst).
+Before sign-off, `make` extracts the switch cells and the whole stage with
+Magic's full rc parasitics (signoff/full_rc.toml), measures the path and gate
+resistance that the layout adds, and writes the merged-finger netlists in
+build/merged that signoff/bridge.toml names as the extracted netlists of the
+switch cells and of the stage. The reason is given in the stand-in timing
+report (doc/runtime.rst), and the stage's merge in the stage layout datasheet
+(doc/layout.rst). The control cells' layouts are drawn from their xschem
+netlists and the top cell from the cells' layouts (`make logic-layouts
+bridge-layout`).
 
 `make` also writes the transducer models in models/ from the load tables in
 tests/fixtures, regenerates the unit-finger parameters of the switch sizing
