@@ -437,14 +437,15 @@ is marked covered only where its test or run has been done in full.
        and all four are rerun on the merged netlist at closure.
      - signoff's faults check in each of those units, each patched copy run
        at the three corners first.
-     - Partly covered. The four schematic faults are [[fault]] entries of
-       signoff/bridge.toml, each run at the three corners by signoff's faults
-       check. The halved fingers fail efficiency_guaranteed (94.10% at
-       ss_hot) and the bypassed delay fails dead_time (0.68 ns at ff_cold);
-       the shrunk pull-down is not caught (R2). The starved pull-down of
-       case B4 fails gate_edge (3.04% at ss_hot). The gate-strap via fault
-       comes with the layout, and the reruns on the merged netlist at
-       closure.
+     - Partly covered. Every fault is a [[fault]] entry of
+       signoff/bridge.toml and runs on the merged stage of its patched copy
+       at the three corners. The halved fingers fail efficiency_guaranteed
+       (93.53% at ss_hot), the bypassed delay fails dead_time (0.76 ns at
+       ff_cold), the starved pull-down of case B4 fails gate_edge (7.51% at
+       ss_hot), and the removed gate-strap via fails lvs on level_shifter;
+       the shrunk pull-down is not caught (1.14%, R2). The figures are from
+       ``signoff run signoff/bridge.toml`` on commit 65638df (stage layout
+       datasheet, section 6). The closure after extraction reruns them.
    * - S5
      - Gate delays of 10 ns to 20 ns gave load power 2% to 4% high and
        efficiency 0.04 to 0.11 points low while the settle test passed,

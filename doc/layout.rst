@@ -355,6 +355,148 @@ The efficiency rows are met on the merged stage with this resistance
 6 Figures after extraction
 ==========================
 
+Once the layout is named, every row of signoff/bridge.toml runs on the
+extracted netlists: the stage rows on the merged stage and the interface rows
+on the interface's own extraction. The worst figure of each row is given
+below, from ``signoff run signoff/bridge.toml`` on commit 65638df (the
+specification check took 1,080 s on six cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Limit
+     - Verdict
+   * - efficiency, efficiency_guaranteed
+     - 96.16% at ss_hot
+     - at least 80% and 95%
+     - met
+   * - load_power
+     - 254.2 mW at ss_hot
+     - at least 150 mW
+     - met
+   * - gate_edge
+     - 1.379% at ss_hot
+     - at most 2%
+     - met
+   * - turn_on_vds
+     - 0.229 V at tt
+     - at most 1 V
+     - met
+   * - standby_current
+     - 0.322 uA at ff_cold
+     - at most 5 uA
+     - met
+   * - dead_time
+     - 10.94 ns at ff_cold
+     - at least 5 ns
+     - met
+   * - dead_time_mismatch
+     - 16.21 ns, sample 26
+     - at least 5 ns
+     - met
+   * - overlap_current, its mismatch
+     - 189.8 mA at ff_cold, 152.2 mA
+     - at most 500 mA
+     - met
+   * - sequencing_both_on
+     - 37.0 ns at ff_cold
+     - at most 0 ns
+     - missed
+   * - sequencing_current, sequencing_output
+     - 190.9 mA, 1.6 uV at ff_cold
+     - 500 mA, 0.5 V
+     - met
+   * - end_of_burst_excursion, both_on
+     - 0.627 V at ss_hot, 0 ns
+     - 0.7 V, 0 ns
+     - met
+   * - brownout_both_on, brownout_excursion
+     - no figure
+     - 0 ns, 0.7 V
+     - not met
+   * - path_resistance
+     - 0.263 ohm at ss_hot
+     - at most 0.15 ohm
+     - missed
+   * - vlogic_release, its samples
+     - 1.094 V to 1.322 V
+     - 1.0 V to 1.4 V
+     - met
+   * - vlogic_release_crossing_mismatch
+     - 1.076 V
+     - 1.0 V to 1.4 V
+     - met
+   * - vlogic_hysteresis, its samples
+     - 89.6 mV at ss_hot and -40 °C
+     - at least 40 mV
+     - met
+   * - overwrite_below_release, its samples
+     - 303.5 mV at ss_hot and -40 °C
+     - at least 50 mV
+     - met
+   * - forced_state, its samples
+     - 0.014 V
+     - at most 0.5 V
+     - met
+   * - detector_bias
+     - 0.358 uA at ff_cold and -40 °C
+     - at most 0.5 uA
+     - met
+   * - shifter_edge, its samples
+     - 1.364% at ss_hot and 125 °C
+     - at most 2%
+     - met
+
+The rows met on the schematic are given in the stage and interface datasheets.
+Extraction costs 0.6 points of efficiency at tt, slows the slowest gate edge
+from 0.90% to 1.38% of the on-time at ss_hot, and the slowest shifter edge
+from 0.68% to 1.36% at ss_hot and 125 °C. The three rows that are not met are
+listed in signoff/pending. In the 10 us VDD ramps at ff_cold a leg holds both
+gates out of their off bands for 37 ns with VDD near 1.4 V, and in the
+brownout bench the extracted VLOGIC detector does not trip within the 2 us dip
+to 30 mV under its return at tt and ss_hot, while at ff_cold the run stops on
+a time step too small. They are mended in the closure after extraction.
+
+The faults of the stage run on the merged stage of their patched copies. The
+copies remake it from Magic's capacitance-only extraction of the patched
+layout and the unpatched path and gate figures (``make stage-control``), which
+spares them the full rc extraction. The halved switches add more resistance
+than those figures put back, so their efficiency reads high. The faults'
+figures from the same run are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Must fail
+     - Figure
+     - Verdict
+   * - switch_fingers_halved
+     - efficiency_guaranteed
+     - 93.53% at ss_hot
+     - caught
+   * - dead_time_bypassed
+     - dead_time
+     - 0.76 ns at ff_cold
+     - caught
+   * - level_shifter_pull_down_starved
+     - gate_edge
+     - 7.51% at ss_hot
+     - caught
+   * - level_shifter_pull_down_shrunk
+     - gate_edge
+     - 1.14% at ss_hot
+     - not caught
+   * - gate_strap_via_removed
+     - lvs
+     - level_shifter fails LVS
+     - caught
+
+The removed via is the lone via1 of the gate strap of the level shifter's
+output pfet (XM5), so its gate is cut off from nb in that cell's layout.
+
 7 Area
 ======
 
@@ -368,6 +510,34 @@ nfet switches, which are narrower than the pfet switches above them.
 8 Extraction and CI time
 ========================
 
+The build times of the merged stage are given below, from ``make -j3
+build/merged/bridge.spice`` on the 8-core machine with other work running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+   * - Magic's full rc extraction of the stage (signoff/full_rc.toml)
+     - 7.4 minutes
+   * - Magic's capacitance-only extraction (signoff/stage_c.toml, faults only)
+     - 1.9 minutes
+   * - path deck on the full rc stage, 100 ns of transient
+     - 75 CPU-s
+   * - merge, path deck and gate routes on the merged stage
+     - under 30 CPU-s
+
+``signoff run signoff/bridge.toml`` on commit 65638df took 24.6 minutes on six
+cores (taskset -c 2-7) and 110 CPU-minutes: 125 s of extraction, 137 s of LVS,
+426 s of DRC, of which Magic's full rules on the stage take about 7.7 minutes
+in one process, 1,080 s of rows and 394 s of faults. At that cost the whole
+.ci/run cannot end within 60 minutes on two cores, because the sign-off alone
+needs 55 minutes of each core before the build, the tests and the extractions.
+The stage's benches run 1.2 to 1.5 times as long on the merged stage as on the
+schematic, and the slow VDD ramp of the sequencing bench takes 62,000 time
+points at ff_cold where the schematic takes far fewer. The budget is listed in
+signoff/pending as unmet.
+
 9 Not covered yet
 =================
 
@@ -376,6 +546,9 @@ The following are open and listed in signoff/pending.
 * The path_resistance row is missed (section 5).
 * The shifters' matched devices are not drawn with the pair primitive
   (section 2).
+* The whole .ci/run does not end within 60 minutes on two cores (section 8).
+* The path figure of one top-level bus is not compared with a hand
+  calculation of its sheet resistance.
 * The ss_hot drive run of the merged stage against the unmerged full rc
   stage, and the crossings and the start from rest on the extracted stage,
   come with the closure after extraction.

@@ -28,6 +28,11 @@ class ResistanceError(Exception):
 def measure(netlists, corner, folder, limits=LIMITS, kind="on"):
     """{figure: ohms} of both switches at one corner, with the given cell netlists."""
     deck, names = KINDS[kind]
+    return resistances(deck, names.values(), netlists, corner, folder, limits)
+
+
+def resistances(deck, names, netlists, corner, folder, limits=LIMITS):
+    """{figure: ohms} that a DC deck prints at one corner; a missing or non-positive figure raises."""
     try:
         corners = spice.read_corners(limits)
         if corner not in corners:
@@ -36,7 +41,7 @@ def measure(netlists, corner, folder, limits=LIMITS, kind="on"):
     except spice.SpiceError as problem:
         raise ResistanceError(str(problem)) from None
     figures = {}
-    for name in names.values():
+    for name in names:
         if name not in result.figures:
             raise ResistanceError(f"the run in {folder} printed no {name}")
         if result.figures[name] <= 0:

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from . import spice
 from .merge import AREAS, KEPT_NODES, Merged, MergeError, add_finger, number, read_device, read_subcircuit, reference
-from .resistance import ResistanceError, read_figures
+from .resistance import ResistanceError, read_figures, resistances
 from .tomlfile import load
 
 TOP        = "bridge"
@@ -427,23 +427,9 @@ def clashes(stage):
 
 def measure(netlists, corner, folder, limits=LIMITS):
     """{path figure: ohms} of the four conducting paths of a bridge netlist."""
-    try:
-        corners = spice.read_corners(limits)
-        if corner not in corners:
-            raise ResistanceError(f"{limits} has no corner {corner} (it has {', '.join(corners)})")
-        if not netlists:
-            raise ResistanceError("no bridge netlist given")
-        result = spice.run(DECK, folder, corners[corner], cells=netlists, options="klu")
-    except spice.SpiceError as problem:
-        raise ResistanceError(str(problem)) from None
-    figures = {}
-    for name in PATHS.values():
-        if name not in result.figures:
-            raise ResistanceError(f"the run in {folder} printed no {name}")
-        if result.figures[name] <= 0:
-            raise ResistanceError(f"the run in {folder} gave {name} = {result.figures[name]:g}, not a resistance")
-        figures[name] = result.figures[name]
-    return figures
+    if not netlists:
+        raise ResistanceError("no bridge netlist given")
+    return resistances(DECK, PATHS.values(), netlists, corner, folder, limits)
 
 
 # ---------------------------------------------------------------- path row

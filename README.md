@@ -53,12 +53,14 @@ reports.
 | `make proof` | the sizing proof, an ngspice sweep of finger count on three loads, in build/proof (about a minute on 8 cores) | doc/sizing.rst |
 | `make breakdown` | each layer's share of the switch cells' path resistance, and the cells' figure with their buses taken along their length | doc/primitives.rst |
 | `make standin` | the stand-in timing at three finger widths (about 50 minutes on 8 cores) | doc/runtime.rst |
+| `python -m gainbridge.stage_merge measure NETLIST ...` | the four path resistances of a stage netlist at DC; `route` the gate routes, `compare` two figure tables | doc/layout.rst |
+| `python tools/drive_currents.py RUN` | VDD's average and RMS current and the load's RMS current of one drive run, which size the power plates | doc/layout.rst |
 
 The following targets regenerate committed files from sources outside the
 build, and CI never runs them: `make reference-tables` (the load tables, from
 the reference texts, which are not in the repository), `make current-limits`
-(the current-density limits, from the kit's LEF), `make sizing-figure` and
-`make primitive-pictures` (the documents' pictures). CI runs a three-point
+(the current-density limits, from the kit's LEF), `make sizing-figure`,
+`make primitive-pictures` and `make stage-pictures` (the documents' pictures). CI runs a three-point
 form of the sizing proof in `make test`.
 
 ## 2 Sign-off
