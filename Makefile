@@ -136,8 +136,8 @@ build/merged/bridge.spice: $(STAGE)/figures.ready | $(VENV)/ready
 	cp $(STAGE)/bridge.spice $@
 
 # The faults remake the merged stage from Magic's capacitance-only extraction
-# of the patched layout (signoff/stage_c.toml, the same netlist as the full rc
-# one with its meshes shorted) and the unpatched path and gate figures, which
+# of the patched layout (signoff/stage_c.toml, the same devices and wiring
+# capacitance as the full rc one) and the unpatched path and gate figures, which
 # spares them the full rc extraction. A patch of the control path leaves those
 # figures as they are. The halved switches add more resistance than the
 # figures put back, so their efficiency reads high, and the fault is caught

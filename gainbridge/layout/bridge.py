@@ -29,7 +29,7 @@ from ..tomlfile import load
 from .draw import Canvas, LayoutError
 from .logic import plan_of
 from .rings import thick_oxide
-from .tech import GRID, LABEL_PURPOSE, LAYERS, RULES, snap
+from .tech import LABEL_PURPOSE, LAYERS, RULES, snap
 
 CONTROL = ("interface", "gating", "interlock", "driver_p", "driver_n")
 SWITCHES = ("switch_n", "switch_p")
@@ -45,7 +45,6 @@ RISER        = 0.40      # met4 riser
 RISER_GAP    = 0.60      # least distance between risers of different nets
 PAD3         = 0.25      # half size of the met3 pad of a pin's via stack
 PAD4         = 0.25
-VIA_ROOM     = 0.085
 GATE_ROUTE   = 1.00      # met3 from a driver to its switch's gate frame
 DRIVER_GAP   = 6.00      # driver to its switch
 OUTPUT_TAP   = 3.00      # switch edge to the output's riser

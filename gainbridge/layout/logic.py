@@ -20,7 +20,6 @@
 
 import argparse
 import math
-import os
 import shlex
 import sys
 from dataclasses import dataclass, field
