@@ -208,7 +208,11 @@ them, are given in the table below.
        runs in ``make`` and tests/test_geometry.py holds the strap at exactly
        its RMS width failing on average current. The switch straps are sized
        from the design currents of 36.1 mA average and 64.0 mA RMS per
-       switch at ff_cold, and the check passes every piece.
+       switch at ff_cold, and the check passes every piece. The top cell's
+       met5 plates of VDD, VSS, OUTA and OUTB are held to the drive bench's
+       currents on the merged stage at ff_cold (72.06 mA average, 90.33 mA
+       and 95.68 mA RMS), and its via groups of VDD and VSS to 2 mA, by the
+       check's strap items (stage layout datasheet, section 3).
    * - M1
      - A p+ ring does not collect the electrons injected when a low-side
        drain undershoots VSS.

@@ -160,7 +160,8 @@ drawn with the pair primitive yet (section 9).
 
 The first interface layout put each net on a track of its own, 51 tracks in
 all, and its latch nodes carried 17.5 fF of wiring. The shifter edge rose from
-0.68% to 1.90% of the on-time at ss_hot and 125 °C. With shared tracks and the
+0.68% to 1.90% of the on-time at ss_hot and 125 °C (``signoff sim
+signoff/bridge.toml shifter`` on that layout). With shared tracks and the
 device order above the extracted interface gives 1.36% (section 6).
 
 3 Power routing
@@ -182,7 +183,8 @@ collector ring shares the pfet's well and its ties.
 
 The widths are sized from the drive bench on the merged stage at ff_cold,
 printed by ``python tools/drive_currents.py`` on that run's folder (a
-``signoff sim signoff/bridge.toml drive`` run on this layout). VDD carries
+``signoff sim signoff/bridge.toml drive`` run on this stage with 8 um rails,
+which carries the same currents). VDD carries
 72.06 mA average and 90.33 mA RMS, and the supply power of the same run over
 its 5.5 V gives 72.05 mA. The load carries 95.68 mA RMS. The geometry check
 (``make geometry``, cells/geometry.toml) holds every top-level met5 piece of
@@ -224,10 +226,12 @@ spine, at 0.67 mA a cut against 0.93 mA.
 ==============
 
 The benches simulate the merged stage, build/merged/bridge.spice, made by
-``make`` with ``python -m gainbridge.stage_merge``. Its control devices and
-wiring capacitors are those of Magic's capacitance-only extraction of the
-bridge (signoff/stage_c.toml). Each switch's fingers are one kit device with
-summed width, fingers and junctions. The resistance that the layout adds to
+``make`` with ``python -m gainbridge.stage_merge``. It is Magic's full rc
+extraction of the stage (signoff/full_rc.toml) with every net's resistor mesh
+shorted, so its control devices keep every wiring capacitor, and the fingers
+of each control device on the same four nets are joined into one device. Each
+switch's fingers are one kit device with summed width, fingers and
+junctions. The resistance that the layout adds to
 each of the four conducting paths between the pins (VDD to OUTA, OUTA to VSS,
 VDD to OUTB and OUTB to VSS) is measured by benches/stage_path_resistance.sp
 on Magic's full rc stage (signoff/full_rc.toml) against the schematic, and is
@@ -241,7 +245,9 @@ on a merged stage that kept all of Magic's control wiring resistors (1209
 resistors) ran 140 CPU-s a corner against 56 s to 78 s without them, and gave
 96.068% against 96.076% efficiency and 1.381% against 1.378% gate edge at
 ss_hot (``signoff sim signoff/bridge.toml drive``, both on the 8 um rails of
-section 5).
+section 5). Joining the control fingers took the overlap bench at tt from
+60 s to 32 s, against 26 s on the schematic (``signoff sim
+signoff/bridge.toml overlap``).
 
 The extraction and merge figures are given below, from ``make`` on this
 layout.
@@ -265,12 +271,13 @@ layout.
      - 1,765
      - 1.9 minutes
    * - merged stage
-     - 410
+     - 324
      - 12
      - 1,765
-     - 
+     - none, made from the full rc stage
 
-The merged stage keeps all 20,386 fF of the capacitance-only extraction. The
+The merged stage joins the 406 control fingers into 320 devices, with the
+four merged switches 324, and keeps all 20,386 fF of wiring capacitance. The
 path and gate figures are given below (tt, ``make``).
 
 .. list-table::
