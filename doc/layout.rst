@@ -342,7 +342,9 @@ The row is missed. The cells alone give 0.178 ohm at one-point labels, over
 the limit, and the 0.130 ohm that the sizing took for them holds only if every
 bus is fed along its whole length. One pin of each net cannot do that for two
 legs side by side, because the middle of the VDD rail feeds each pfet bus from
-its inner end. The attempts are recorded below.
+its inner end. The attempts are recorded below. Each loop is ``python -m
+gainbridge.stage_merge measure`` on the full rc stage of that floorplan at tt,
+less the schematic's; the third was drawn in a scratch copy and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -353,8 +355,8 @@ its inner end. The attempts are recorded below.
      - 0.3071 ohm
    * - 2: 30 um rails (this layout)
      - 0.2660 ohm
-   * - 3: output labels at the middle of the pfet drain bus
-     - see section 9
+   * - 3: 30 um rails, output labels at the middle of the pfet drain bus
+     - 0.2743 ohm
 
 The efficiency rows are met on the merged stage with this resistance
 (Full-bridge class-DE stage, section 5).
