@@ -237,10 +237,13 @@ them, are given in the table below.
      - The end-of-burst bench (every node within a diode drop of the
        rails), with EN falling at four phases since the repair after unit 2
        (case B2).
-     - Covered on the schematic. The rows end_of_burst_excursion (at most
-       0.7 V beyond a rail) and end_of_burst_both_on hold at every corner
-       and phase (stage datasheet, section 5.5). The run on the extracted
-       stage comes with unit 4.
+     - Covered on the schematic with the phases running on after EN falls.
+       The rows end_of_burst_excursion (at most 0.7 V beyond a rail) and
+       end_of_burst_both_on hold at every corner and phase of EN's fall
+       (stage datasheet, section 5.5). A stop that cuts the phase under way
+       together with EN is not run, and it is listed in signoff/pending. On
+       the merged stage both rows are met with the phases running on (stage
+       layout datasheet, section 6).
    * - M3
      - A fixed 5 V preload of the series capacitor is 11% off at 4.5 V, the
        switch-resistance factor k was undefined, and correcting only the
@@ -614,11 +617,14 @@ B4 to its second part, as given in the table below.
      - The repair after unit 2: the end-of-burst bench at 0, 1/8, 1/4 and
        3/8 of a period in CI, and ``make burst-phases`` at every sixteenth
        outside CI.
-     - Covered on the schematic. The rows end_of_burst_excursion and
-       end_of_burst_both_on are met at every corner and phase, and at every
-       sixteenth of the period (stage datasheet, section 5.5). The design
-       changes tried are recorded there. The run on the merged netlist comes
-       with unit 4.
+     - Covered on the schematic with the phases running on after EN falls.
+       The rows end_of_burst_excursion and end_of_burst_both_on are met at
+       every corner and phase of EN's fall, and at every sixteenth of the
+       period (stage datasheet, section 5.5). The design changes tried are
+       recorded there. A stop that cuts the phase under way together with
+       EN reaches the excursion's limit at tt, and it is listed in
+       signoff/pending. On the merged stage both rows are met with the
+       phases running on (stage layout datasheet, section 6).
    * - B3
      - EN falls for 0.5 us to 5 us during a burst and rises again with the
        tank ringing. No both-on time, but the first commutation was a hard

@@ -11,13 +11,13 @@
 
 The interface takes the three logic inputs of the stage (EN, PHA and PHB) from
 the 1.8 V domain to the 5 V domain and holds the stage in its EN-low state
-while VLOGIC is absent. Each input passes through an input stage of two
-inverters on VLOGIC, which gives the level shifter its true and complement
-inputs, and then through a cross-coupled level shifter on VDD. A VLOGIC-absent
-detector on VDD gates the shifted EN, so that EN_H stays low and ENB_H high
-until VLOGIC has risen far enough for every shifter to follow its input. Every
-device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), including the
-input inverters on VLOGIC.
+while VLOGIC is absent once VDD is up. Each input passes through an input stage
+of two inverters on VLOGIC, which gives the level shifter its true and
+complement inputs, and then through a cross-coupled level shifter on VDD. A
+VLOGIC-absent detector on VDD gates the shifted EN, so that EN_H stays low and
+ENB_H high until VLOGIC has risen far enough for every shifter to follow its
+input. Every device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5),
+including the input inverters on VLOGIC.
 
 The cells are xschem schematics (cells/NAME/NAME.sch) netlisted by ``make``
 into build/spice, and their layouts are drawn from those netlists (stage
@@ -41,7 +41,8 @@ The ports of the interface cell are given below.
    * - EN_H
      - VDD
      - output
-     - EN shifted and gated by the detector, low while VLOGIC is absent
+     - EN shifted and gated by the detector, low while VLOGIC is absent once
+       VDD is up
    * - ENB_H
      - VDD
      - output
@@ -122,12 +123,19 @@ edge rows read the latch nodes n and nb as well (section 5).
 --------------------------
 
 The sense nfets pull their drain against the long pfet pull-up. With VLOGIC
-absent the drain sits at VDD, VLOGIC_OK is low and EN_H is held low. The
-detector releases when the sense nfets sink the pull-up current, and while it
-is forced the bypass pfet shorts 6 of the 20 pull-up devices, so the release
-needs about 20/14 of the current that the return needs. This gives the
+absent and VDD up the drain sits at VDD, VLOGIC_OK is low and EN_H is held
+low. The detector releases when the sense nfets sink the pull-up current, and
+while it is forced the bypass pfet shorts 6 of the 20 pull-up devices, so the
+release needs about 20/14 of the current that the return needs. This gives the
 hysteresis. With VLOGIC present the pull-up current flows through the sense
 nfets all the time, and it is the interface's only static current.
+
+The pull-up is a fraction of a microampere, so while VDD rises with VLOGIC
+absent the sense node lags far behind VDD for microseconds. VLOGIC_OK then
+reads VLOGIC as present, and EN_H follows the EN shifter's power-up state,
+which comes up high, so this power-up order fails the forced_state row.
+VLOGIC must be present before VDD rises, which is the order that the stage's
+sequencing bench runs.
 
 The sense device is two 1.6/20 nfets in series, which has about the W/L of
 the single 0.42/10 device of the first design and 15 times its gate area. The
@@ -613,8 +621,10 @@ tests/test_crossings.py.
 
 The figures here include no wiring. The ramp bench judges EN_H and ENB_H and
 not the stage's outputs, and the shifter bench loads each output with 20 fF in
-place of the gating logic. A VDD ramp with VLOGIC
-present was not simulated (case T1 of the design review, with the sequencing
-row of the stage). The crossings and their samples were run on the schematic
+place of the gating logic. The ramp bench ramps VLOGIC with VDD present, and
+the stage's sequencing bench ramps VDD with VLOGIC present (case T1 of the
+design review, stage datasheet, section 5.4). A VDD ramp with VLOGIC
+absent fails forced_state (section 3.2). No bench runs it, and it is listed in
+signoff/pending. The crossings and their samples were run on the schematic
 only, and their rerun on the extracted interface comes with the closure of the
 stage.

@@ -420,7 +420,7 @@ specification check took 1,080 s on six cores).
    * - end_of_burst_excursion, both_on
      - 0.627 V at ss_hot, 0 ns
      - 0.7 V, 0 ns
-     - met
+     - met with the phases running on
    * - brownout_both_on, brownout_excursion
      - no figure
      - 0 ns, 0.7 V

@@ -682,8 +682,16 @@ interval. ``make burst-phases`` runs the same bench with EN at every other
 sixteenth of the period. The mirror half (1/2 to 7/8) reads within 0.03 V of
 the first half at each corner, and over all sixteen phases the largest
 excursion is 0.33 V (tt), 0.36 V (ss_hot) and 0.57 V (ff_cold, at 1/2), with
-no both-on time. EN may therefore fall at any phase of a running burst. The
-run of that target is on the schematics of commit 17cc4f0.
+no both-on time. The run of that target is on the schematics of commit
+17cc4f0. In every run the phases keep running after EN falls, and with the
+phases running on EN may fall at any phase of a burst.
+
+When the phase under way is cut together with EN, the pulsed leg's high side
+turns off while the tank current is still large. That leg's low side is
+requested once RUN clears, a delay cell after the phase's fall, and turns on
+after the interlock's dead time. Until then the output is held below VSS by
+the low side's body diode, which takes the excursion to the row's limit at
+tt. No bench runs this stop.
 
 A rerun of the four phases with the bench's time step halved to 0.25 ns, and
 one with it doubled to 1 ns, on an earlier netlist of this unit, moved the
@@ -1050,6 +1058,11 @@ A stop on EN that falls late in a dead interval waits for the output that
 swung up to come back below half of VDD. A running generator's next pulse
 brings it back, and so does the tank current, but with no transducer fitted
 and the phases stopped at that instant, nothing does, and the outputs are
-left floating. The generator ends a burst with EN and the phases falling
-together inside a pulse, where the stop never waits. No bench holds the case
-of an open load, and it is listed in signoff/pending.
+left floating. No bench holds the case of an open load, and it is listed in
+signoff/pending.
+
+The generator ends a burst with EN and the phase under way falling together
+inside a pulse, where the stop never waits. The pulsed output is then held
+below VSS by its low side's body diode and reaches the end-of-burst
+excursion's limit at tt (section 5.5). No bench runs this stop, and it is
+listed in signoff/pending.
