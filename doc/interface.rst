@@ -130,10 +130,10 @@ release needs about 20/14 of the current that the return needs. This gives the
 hysteresis. With VLOGIC present the pull-up current flows through the sense
 nfets all the time, and it is the interface's only static current.
 
-The pull-up is a fraction of a microampere, so while VDD rises with VLOGIC
-absent the sense node lags far behind VDD for microseconds. VLOGIC_OK then
-reads VLOGIC as present, and EN_H follows the EN shifter's power-up state,
-which comes up high, so this power-up order fails the forced_state row.
+The pull-up current is a fraction of a microampere, so while VDD rises with
+VLOGIC absent the sense node lags far behind VDD for microseconds. VLOGIC_OK
+then reads VLOGIC as present, and EN_H follows the EN shifter's power-up
+state, which comes up high, so this power-up order fails the forced_state row.
 VLOGIC must be present before VDD rises, which is the order that the stage's
 sequencing bench runs.
 
@@ -623,7 +623,7 @@ The figures here include no wiring. The ramp bench judges EN_H and ENB_H and
 not the stage's outputs, and the shifter bench loads each output with 20 fF in
 place of the gating logic. The ramp bench ramps VLOGIC with VDD present, and
 the stage's sequencing bench ramps VDD with VLOGIC present (case T1 of the
-design review, stage datasheet, section 5.4). A VDD ramp with VLOGIC
+design review, and stage datasheet, section 5.4). A VDD ramp with VLOGIC
 absent fails forced_state (section 3.2). No bench runs it, and it is listed in
 signoff/pending. The crossings and their samples were run on the schematic
 only, and their rerun on the extracted interface comes with the closure of the
