@@ -237,13 +237,12 @@ them, are given in the table below.
      - The end-of-burst bench (every node within a diode drop of the
        rails), with EN falling at four phases since the repair after unit 2
        (case B2).
-     - Covered on the schematic with the phases running on after EN falls.
-       The rows end_of_burst_excursion (at most 0.7 V beyond a rail) and
-       end_of_burst_both_on hold at every corner and phase of EN's fall
-       (stage datasheet, section 5.5). A stop that cuts the phase under way
-       together with EN is not run, and it is listed in signoff/pending. On
-       the merged stage both rows are met with the phases running on (stage
-       layout datasheet, section 6).
+     - Covered with the phases running on after EN falls. The rows
+       end_of_burst_excursion (at most 0.7 V beyond a rail) and
+       end_of_burst_both_on hold at every corner and phase of EN's fall, on
+       the schematic and on the merged stage (stage datasheet, section 5.5,
+       and stage layout datasheet, section 6). The stop that cuts the phase
+       under way together with EN stays open (case B2).
    * - M3
      - A fixed 5 V preload of the series capacitor is 11% off at 4.5 V, the
        switch-resistance factor k was undefined, and correcting only the
@@ -623,8 +622,8 @@ B4 to its second part, as given in the table below.
        period (stage datasheet, section 5.5). The design changes tried are
        recorded there. A stop that cuts the phase under way together with
        EN reaches the excursion's limit at tt, and it is listed in
-       signoff/pending. On the merged stage both rows are met with the
-       phases running on (stage layout datasheet, section 6).
+       signoff/pending. On the merged stage both rows are met (stage layout
+       datasheet, section 6).
    * - B3
      - EN falls for 0.5 us to 5 us during a burst and rises again with the
        tank ringing. No both-on time, but the first commutation was a hard
