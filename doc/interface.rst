@@ -10,14 +10,14 @@
 ========
 
 The interface takes the three logic inputs of the stage (EN, PHA and PHB) from
-the 1.8 V domain to the 5 V domain and holds the stage in its EN-low state
-while VLOGIC is absent once VDD is up. Each input passes through an input stage
-of two inverters on VLOGIC, which gives the level shifter its true and
-complement inputs, and then through a cross-coupled level shifter on VDD. A
-VLOGIC-absent detector on VDD gates the shifted EN, so that EN_H stays low and
-ENB_H high until VLOGIC has risen far enough for every shifter to follow its
-input. Every device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5),
-including the input inverters on VLOGIC.
+the 1.8 V domain to the 5 V domain and holds the stage in its EN-low state when
+VLOGIC falls with VDD up. Each input passes through an input stage of two
+inverters on VLOGIC, which gives the level shifter its true and complement
+inputs, and then through a cross-coupled level shifter on VDD. A VLOGIC-absent
+detector on VDD gates the shifted EN, so that EN_H stays low and ENB_H high
+until VLOGIC has risen far enough for every shifter to follow its input. Every
+device is a kit 5 V device (nfet_g5v0d10v5 or pfet_g5v0d10v5), including the
+input inverters on VLOGIC.
 
 The cells are xschem schematics (cells/NAME/NAME.sch) netlisted by ``make``
 into build/spice, and their layouts are drawn from those netlists (stage
@@ -113,11 +113,12 @@ The interface holds 71 devices.
 -----------------
 
 The pull-downs see only VLOGIC on their gates, so they are wide, and the
-cross-coupled pfets, which see all of VDD, are narrow and long. The shifter
-draws no static current. Its outputs are buffered by an inverter on each side,
-so the output edges do not depend on the slow rise of the latch node. A weak
-pull-down slows the latch nodes long before it slows the outputs, so the
-edge rows read the latch nodes n and nb as well (section 5).
+cross-coupled pfets, which see all of VDD, are narrow and long. Once VLOGIC has
+set the latch since VDD rose, the shifter draws no static current. Its outputs
+are buffered by an inverter on each side, so the output edges do not depend on
+the slow rise of the latch node. A weak pull-down slows the latch nodes long
+before it slows the outputs, so the edge rows read the latch nodes n and nb as
+well (section 5).
 
 3.2 VLOGIC-absent detector
 --------------------------
@@ -134,8 +135,12 @@ The pull-up current is a fraction of a microampere, so while VDD rises with
 VLOGIC absent the sense node lags far behind VDD for microseconds. VLOGIC_OK
 then reads VLOGIC as present, and EN_H follows the EN shifter's power-up
 state, which comes up high, so this power-up order fails the forced_state row.
-VLOGIC must be present before VDD rises, which is the order that the stage's
-sequencing bench runs.
+It also leaves one latch node of each shifter between the rails, because
+neither pull-down conducts while VLOGIC is absent. The shifters' output
+inverters and the logic that they drive then draw static current from VDD,
+and the standby_current row is failed until VLOGIC rises. VLOGIC must be
+present before VDD rises, which is the order that the stage's sequencing
+bench runs.
 
 The sense device is two 1.6/20 nfets in series, which has about the W/L of
 the single 0.42/10 device of the first design and 15 times its gate area. The
@@ -623,8 +628,8 @@ The figures here include no wiring. The ramp bench judges EN_H and ENB_H and
 not the stage's outputs, and the shifter bench loads each output with 20 fF in
 place of the gating logic. The ramp bench ramps VLOGIC with VDD present, and
 the stage's sequencing bench ramps VDD with VLOGIC present (case T1 of the
-design review, and stage datasheet, section 5.4). A VDD ramp with VLOGIC
-absent fails forced_state (section 3.2). No bench runs it, and it is listed in
-signoff/pending. The crossings and their samples were run on the schematic
-only, and their rerun on the extracted interface comes with the closure of the
-stage.
+design review, and stage datasheet, section 5.4). A VDD ramp with VLOGIC absent
+fails forced_state, and standby_current until VLOGIC rises (section 3.2). No
+bench runs it, and it is listed in signoff/pending. The crossings and their
+samples were run on the schematic only, and their rerun on the extracted
+interface comes with the closure of the stage.

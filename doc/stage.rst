@@ -574,7 +574,10 @@ rows overlap_current allow 500 mA, while a double grant of a leg draws about
 -----------
 
 The supply current with EN, PHA and PHB low is given below. The row allows
-5 uA at 27 °C, and the stretch row 1 uA at 125 °C.
+5 uA at 27 °C, and the stretch row 1 uA at 125 °C. The figures hold once
+VLOGIC has been present with VDD up. With VLOGIC absent since VDD rose, the
+shifters' latches are not set and the 27 °C row is failed (interface
+datasheet, section 3.2).
 
 .. list-table::
    :header-rows: 1
